@@ -1,0 +1,46 @@
+"""Build every cell from its sizing file: GDS, schematic and, on request, a picture."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import export, primitives, schematic, sizing
+
+GENERATORS = {"stage": primitives.stage, "cap_array": primitives.cap_array}
+
+
+def build_cell(path, out):
+    found = sizing.read(path)
+    design = GENERATORS[found["kind"]](found)
+    gds = export.write_gds(export.to_layout(design, found["cell"]), Path(out) / "gds" / f"{found['cell']}.gds")
+    netlist = Path(out) / "cells" / f"{found['cell']}.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(schematic.spice(found, Path(path).as_posix()))
+    return found["cell"], gds, netlist
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pumpgen.build")
+    parser.add_argument("--design", default="design", help="folder of sizing files")
+    parser.add_argument("--out", default="build", help="folder for GDS and schematics")
+    parser.add_argument("--png", help="folder for layout pictures")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    args = parser.parse_args(argv)
+    paths = sizing.cells(args.design)
+    if args.cells:
+        paths = [path for path in paths if path.stem in args.cells]
+        missing = set(args.cells) - {path.stem for path in paths}
+        if missing:
+            parser.error(f"no sizing file for {', '.join(sorted(missing))}")
+    if not paths:
+        parser.error(f"no sizing files in {args.design}")
+    for path in paths:
+        cell, gds, netlist = build_cell(path, args.out)
+        if args.png:
+            export.write_png(gds, Path(args.png) / f"{cell}.png")
+        print(f"{cell}: {gds} {netlist}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

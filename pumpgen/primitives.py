@@ -1,0 +1,210 @@
+"""Primitives from the device templates: guard rings, MIM arrays and the charge-transfer stage."""
+
+from dataclasses import dataclass
+
+import numpy as np
+import laygo2.object.database as ldb
+import laygo2.object.physical as lphys
+import laygo2.object.template as ltemplate
+
+from . import devices, tech
+from .devices import rect, track
+from .tech import PITCH, rule, RuleError
+
+
+# GUARD RING
+def ring_shapes(kind, columns, rows, x0=0, y0=0):
+    """A tie ring on the tracks just outside a box of columns x rows tracks whose corner is at (x0, y0)."""
+    if columns < 1 or rows < 1:
+        raise RuleError(f"a guard ring needs a box of one track at least, not {columns} x {rows}")
+    left, right = x0 - PITCH // 2, x0 + columns * PITCH + PITCH // 2
+    bottom, top = y0 - PITCH // 2, y0 + rows * PITCH + PITCH // 2
+    half = rule("Cnt.a") // 2 + rule("Cnt.c")
+    metal = tech.metal_width("Metal1") // 2
+    corner = max(metal, rule("Cnt.a") // 2 + rule("M1.c1"))
+    shapes = []
+    for x_low, y_low, x_high, y_high in ((left, bottom, right, bottom), (left, top, right, top),
+                                         (left, bottom, left, top), (right, bottom, right, top)):
+        shapes.append(rect("Activ", x_low - half, y_low - half, x_high + half, y_high + half))
+        across_x, across_y = (corner, metal) if y_low == y_high else (metal, corner)
+        shapes.append(rect("Metal1", x_low - across_x, y_low - across_y, x_high + across_x, y_high + across_y))
+    size = rule("Cnt.a") // 2
+    points = {(x, y) for x in range(left, right + 1, PITCH) for y in (bottom, top)}
+    points |= {(x, y) for y in range(bottom, top + 1, PITCH) for x in (left, right)}
+    shapes += [rect("Cont", x - size, y - size, x + size, y + size) for x, y in sorted(points)]
+    if kind == "ptap":
+        grow = half + rule("pSD.c1")
+        shapes += [rect("pSD", left - grow, bottom - grow, right + grow, bottom + grow),
+                   rect("pSD", left - grow, top - grow, right + grow, top + grow),
+                   rect("pSD", left - grow, bottom - grow, left + grow, top + grow),
+                   rect("pSD", right - grow, bottom - grow, right + grow, top + grow)]
+    elif kind != "ntap":
+        raise RuleError(f"unknown guard ring {kind}")
+    return shapes
+
+
+def guard_ring_template(kind):
+    def bbox(params):
+        return np.array([[-PITCH, -PITCH], [(params["columns"] + 1) * PITCH, (params["rows"] + 1) * PITCH]])
+
+    def pins(params):
+        return {}
+
+    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
+        shapes = ring_shapes(kind, params["columns"], params["rows"])
+        return devices._virtual(name, f"ring_{kind}", shapes, [(params["columns"] + 2) * PITCH, (params["rows"] + 2) * PITCH],
+                                {}, transform, params)
+
+    return ltemplate.UserDefinedTemplate(name=f"ring_{kind}", bbox_func=bbox, pins_func=pins, generate_func=generate)
+
+
+# Tracks from a PMOS box to its NWell edge and to the substrate ring around it
+WELL_MARGIN = 5  # half tracks: NWell edge 1.25 um outside the box
+SUBSTRATE_RING = 5  # ring track index outside the box: 4.5 tracks
+
+
+def well_margins():
+    """Check the ring and well placement against NW.e1, NW.f1 and NW.c1."""
+    half = rule("Cnt.a") // 2 + rule("Cnt.c")
+    well_edge = WELL_MARGIN * PITCH // 2
+    ntap_outer = PITCH // 2 + half
+    ptap_inner = SUBSTRATE_RING * PITCH - PITCH // 2 - half
+    tech.need(well_edge - ntap_outer, "NW.e1", "NWell enclosure of its ring")
+    tech.need(ptap_inner - well_edge, "NW.f1", "NWell space to the substrate ring")
+    return well_edge
+
+
+# STAGE
+@dataclass
+class Placed:
+    name: str
+    plan: devices.MosPlan
+    column: int  # track of its origin
+    nets: dict  # terminal: net
+
+
+STAGE_PORTS = ["IN", "OUT", "G", "PD", "PDS", "WELL", "VSS"]
+BUS_ORDER = ["G", "IN", "OUT", "WELL", "PD", "PDS"]
+
+
+def stage_devices(diode):
+    """The stage's devices as (name, kind, {terminal: net}), in their placement order."""
+    pmos = "sg13_hv_pmos"
+    found = [
+        ("well_source", pmos, {"D": "WELL", "G": "G", "S": "IN", "B": "WELL"}),
+        ("switch", pmos, {"D": "OUT", "G": "G", "S": "IN", "B": "WELL"}),
+        ("well_cross", pmos, {"D": "WELL", "G": "IN", "S": "OUT", "B": "WELL"}),
+        ("pull_up", pmos, {"D": "G", "G": "IN", "S": "OUT", "B": "WELL"}),
+    ]
+    if diode == pmos:
+        found.append(("diode", pmos, {"D": "OUT", "G": "OUT", "S": "IN", "B": "WELL"}))
+    found.append(("pull_down", "sg13_hv_nmos", {"D": "G", "G": "PD", "S": "PDS", "B": "VSS"}))
+    if diode == "sg13_hv_nmos":
+        found.append(("diode", diode, {"D": "IN", "G": "IN", "S": "OUT", "B": "VSS"}))
+    elif diode != pmos:
+        raise RuleError(f"a stage diode is sg13_hv_nmos or sg13_hv_pmos, not {diode}")
+    return found
+
+
+def stage(sizing):
+    """The charge-transfer stage: PMOS switch, well switches and pull-up in one NWell, NMOS pull-down (and diode) beside it."""
+    name = sizing["cell"]
+    grids = tech.grids()
+    placement, m3m2, m1m2 = grids["placement"], grids["m3m2"], grids["m1m2"]
+    well_margins()
+    design = ldb.Design(name=name, libname="pumpgen")
+    templates = {kind: devices.mos_template(kind) for kind in devices.MOS_KINDS}
+
+    # 1. PLANS
+    groups = {"sg13_hv_pmos": [], "sg13_hv_nmos": []}
+    for device, kind, nets in stage_devices(sizing["diode"]):
+        size = sizing["devices"][device]
+        plan = devices.mos_plan(kind, size["w"], size["l"], size["nf"])
+        groups[kind].append(Placed(device, plan, 0, nets))
+    height = max(placed.plan.height_tracks for group in groups.values() for placed in group)
+    buses = {net: height + n for n, net in enumerate(BUS_ORDER)}
+    rows = height + len(BUS_ORDER)
+
+    # 2. PLACEMENT
+    column = 0
+    for placed in groups["sg13_hv_pmos"]:
+        placed.column, column = column, column + placed.plan.width_tracks
+    pmos_columns = column
+    column = pmos_columns + SUBSTRATE_RING
+    for placed in groups["sg13_hv_nmos"]:
+        placed.column, column = column, column + placed.plan.width_tracks
+    nmos_columns = column - pmos_columns - SUBSTRATE_RING
+    for placed in [*groups["sg13_hv_pmos"], *groups["sg13_hv_nmos"]]:
+        params = {"w": placed.plan.w, "l": placed.plan.l, "nf": placed.plan.nf}
+        design.place(inst=templates[placed.plan.kind].generate(name=placed.name, params=params), grid=placement,
+                     mn=[placed.column, 0])
+
+    # 3. RINGS, WELL AND OXIDE
+    outer = SUBSTRATE_RING - 1
+    design.place(inst=guard_ring_template("ntap").generate(name="ring_well", params={"columns": pmos_columns, "rows": rows}),
+                 grid=placement, mn=[0, 0])
+    design.place(inst=guard_ring_template("ptap").generate(
+        name="ring_pmos", params={"columns": pmos_columns + 2 * outer, "rows": rows + 2 * outer}),
+        grid=placement, mn=[-outer, -outer])
+    design.place(inst=guard_ring_template("ptap").generate(
+        name="ring_nmos", params={"columns": nmos_columns, "rows": rows + 2 * outer}),
+        grid=placement, mn=[pmos_columns + SUBSTRATE_RING, -outer])
+    edge = well_margins()
+    design.append(rect("NWell", -edge, -edge, pmos_columns * PITCH + edge, rows * PITCH + edge))
+    oxide = SUBSTRATE_RING * PITCH + rule("Cnt.a") // 2 + rule("Cnt.c") + rule("TGO.a")
+    right = (pmos_columns + SUBSTRATE_RING + nmos_columns) * PITCH
+    design.append(rect("ThickGateOx", -oxide, -oxide, right + oxide - PITCH * (SUBSTRATE_RING - 1), rows * PITCH + oxide))
+
+    # 4. DROPS TO THE BUSES
+    reach = {net: [] for net in BUS_ORDER}
+    for placed in [*groups["sg13_hv_pmos"], *groups["sg13_hv_nmos"]]:
+        for terminal, places in devices.mos_pins(placed.plan).items():
+            net = placed.nets[terminal]
+            column, row = places[0]
+            x = placed.column + column
+            design.append(m3m2.route(mn=[[x, row], [x, buses[net]]]))
+            design.append(m3m2.via(mn=[x, row]))
+            design.append(m3m2.via(mn=[x, buses[net]]))
+            reach[net].append(x)
+
+    # 5. BUSES AND PORTS
+    reach["WELL"].append(-1)
+    for net, row in buses.items():
+        if not reach[net]:
+            raise RuleError(f"{name}: nothing reaches the {net} bus")
+        low, high = min(reach[net]), max(reach[net])
+        if low == high:
+            high = low + 1
+        design.append(m3m2.route(mn=[[low, row], [high, row]]))
+        design.append(m3m2.pin(name=net, mn=[[low, row], [high, row]], netname=net))
+    design.append(m1m2.via(mn=[-1, buses["WELL"]]))
+    left = -SUBSTRATE_RING * PITCH + PITCH // 2
+    design.append(lphys.Pin(xy=[[left - 110, 0], [left + 110, PITCH]], layer=["Metal1", "pin"], netname="VSS"))
+    return design
+
+
+# MIM ARRAY
+def cap_array(sizing):
+    """Equal cap_cmim units in rows and columns, one Metal5 plate under them all and one TopMetal1 plate over them."""
+    name = sizing["cell"]
+    side, gap = sizing["unit"], sizing["gap"]
+    tech.need(gap, "MIM.b", "space between MIM units")
+    devices.mim_plan(side)
+    columns, rows = sizing["columns"], sizing["rows"]
+    if columns < 1 or rows < 1:
+        raise RuleError(f"{name}: an array needs one unit at least")
+    design = ldb.Design(name=name, libname="pumpgen")
+    shapes = []
+    for i in range(columns):
+        for j in range(rows):
+            shapes += devices.mim_shapes(side, i * (side + gap), j * (side + gap))
+    width, height = columns * side + (columns - 1) * gap, rows * side + (rows - 1) * gap
+    bottom = rule("MIM.c")
+    shapes.append(rect("Metal5", -bottom, -bottom, width + bottom, height + bottom))
+    top = rule("TV1.d") - rule("MIM.d")
+    shapes.append(rect("TopMetal1", -top, -top, width + top, height + top))
+    for n, shape in enumerate(shapes):
+        design.append(shape)
+    design.append(lphys.Pin(xy=[[0, 0], [width, height]], layer=["TopMetal1", "pin"], netname="TOP"))
+    design.append(lphys.Pin(xy=[[-bottom, -bottom], [0, height]], layer=["Metal5", "pin"], netname="BOT"))
+    return design

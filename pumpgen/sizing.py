@@ -1,0 +1,55 @@
+"""Sizing files: one YAML file per cell under design/, lengths in um."""
+
+from pathlib import Path
+
+import yaml
+
+from . import tech
+
+LENGTHS = {"w", "l", "unit", "gap"}  # keys read as lengths in um and kept in nm
+KINDS = {"stage", "cap_array"}
+
+
+class SizingError(Exception):
+    """A sizing file that is missing, garbled or incomplete."""
+
+
+def _lengths(value, where):
+    if isinstance(value, dict):
+        found = {}
+        for key, item in value.items():
+            if key in LENGTHS:
+                if isinstance(item, bool) or not isinstance(item, (int, float)):
+                    raise SizingError(f"{where}: {key} must be a number of um, not {item!r}")
+                nm = round(item * 1000)
+                if abs(nm - item * 1000) > 1e-6 or nm % tech.grid_nm():
+                    raise SizingError(f"{where}: {key} = {item} um is off the {tech.grid_nm()} nm grid")
+                found[key] = nm
+            else:
+                found[key] = _lengths(item, f"{where}.{key}")
+        return found
+    return value
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no such sizing file")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise SizingError(f"{path}: can't parse YAML: {error}") from None
+    if not isinstance(data, dict):
+        raise SizingError(f"{path}: a sizing file holds a mapping, not {type(data).__name__}")
+    for key in ("cell", "kind"):
+        if key not in data:
+            raise SizingError(f"{path}: no '{key}'")
+    if data["cell"] != path.stem:
+        raise SizingError(f"{path}: cell {data['cell']!r} differs from the file's name")
+    if data["kind"] not in KINDS:
+        raise SizingError(f"{path}: unknown kind {data['kind']!r}")
+    return _lengths(data, path.stem)
+
+
+def cells(folder="design"):
+    return sorted(Path(folder).glob("*.yaml"))
