@@ -8,7 +8,7 @@ import laygo2.object.physical as lphys
 import laygo2.object.template as ltemplate
 
 from . import tech
-from .tech import PITCH, rule, need, RuleError
+from .tech import PITCH, need, RuleError
 
 MOS_KINDS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -22,9 +22,9 @@ def track(index):
     return index * PITCH + PITCH // 2
 
 
-def contact_column(x, y0, y1):
+def contact_column(x, y0, y1, d):
     """Cont centred on x, spread evenly between y0 and y1 (Cnt.a, Cnt.b); returns the shapes and the span."""
-    size, space = rule("Cnt.a"), rule("Cnt.b")
+    size, space = d["Cnt.a"], d["Cnt.b"]
     count = (y1 - y0 + space) // (size + space)
     if count < 1:
         raise RuleError(f"no Cont fits between {y0} and {y1} nm")
@@ -35,8 +35,8 @@ def contact_column(x, y0, y1):
     return shapes, (start, start + span)
 
 
-def contact_row(y, x0, x1):
-    size, space = rule("Cnt.a"), rule("Cnt.b")
+def contact_row(y, x0, x1, d):
+    size, space = d["Cnt.a"], d["Cnt.b"]
     count = (x1 - x0 + space) // (size + space)
     if count < 1:
         raise RuleError(f"no Cont fits between {x0} and {x1} nm")
@@ -64,6 +64,7 @@ class MosPlan:
     nf: int
     rows: int  # Activ rows
     step: int  # tracks between source/drain columns
+    d: dict  # drawn dimensions
 
     @property
     def columns(self):
@@ -90,7 +91,8 @@ class MosPlan:
         return self.columns[0::2] if terminal == "S" else self.columns[1::2]
 
 
-def mos_plan(kind, w, l, nf, rated=True):
+def mos_plan(kind, w, l, nf, rated=True, d=None):
+    d = d or tech.dims()
     if kind not in MOS_KINDS:
         raise RuleError(f"unknown device {kind}")
     need(l, tech.GATE_RULE[kind], f"{kind} gate length")
@@ -98,50 +100,50 @@ def mos_plan(kind, w, l, nf, rated=True):
         need(l, tech.GATE_RULE[kind], f"{kind} gate length (rated for 3.3 V)", minimum=tech.RATED_L[kind])
     if l % (2 * tech.grid_nm()):
         raise RuleError(f"{kind} gate length {l} nm must be a multiple of {2 * tech.grid_nm()} nm to centre on a track")
-    need(w, "Act.a", f"{kind} finger width")
+    need(w, "Act.a", f"{kind} finger width", minimum=d["Act.a"])
     if w % PITCH or w < 2 * PITCH:
         raise RuleError(f"{kind} finger width {w} nm must be a whole number of {PITCH} nm tracks, two at least")
     if not isinstance(nf, int) or nf < 1:
         raise RuleError(f"{kind} needs one finger at least, not {nf}")
-    reach = l + 2 * rule("Cnt.f") + rule("Cnt.a")
-    return MosPlan(kind, w, l, nf, w // PITCH, math.ceil(reach / PITCH))
+    reach = l + 2 * d["Cnt.f"] + d["Cnt.a"]
+    return MosPlan(kind, w, l, nf, w // PITCH, math.ceil(reach / PITCH), d)
 
 
 def mos_shapes(plan):
     """Every shape of one MOS, its Metal2 straps and its gate landing, from its origin."""
-    shapes = []
+    shapes, d = [], plan.d
     pmos = plan.kind == "sg13_hv_pmos"
-    cont_half = rule("Cnt.a") // 2
-    activ_margin = cont_half + rule("Cnt.c")
+    cont_half = d["Cnt.a"] // 2
+    activ_margin = cont_half + d["Cnt.c"]
     xs = [track(column) for column in plan.columns]
     y0, y1 = PITCH, PITCH + plan.w
     shapes.append(rect("Activ", xs[0] - activ_margin, y0, xs[-1] + activ_margin, y1))
 
     # GATES
     gate_y = track(plan.gate_row)
-    bar_half = cont_half + rule("Cnt.d")
+    bar_half = cont_half + d["Cnt.d"]
     gate_centres = [(xs[n] + xs[n + 1]) // 2 for n in range(plan.nf)]
     for centre in gate_centres:
-        if centre - plan.l // 2 - (xs[gate_centres.index(centre)] + cont_half) < rule("Cnt.f"):
+        if centre - plan.l // 2 - (xs[gate_centres.index(centre)] + cont_half) < d["Cnt.f"]:
             raise RuleError("Cont to GatPoly is under Cnt.f")
-        shapes.append(rect("GatPoly", centre - plan.l // 2, y0 - rule("Gat.c"), centre + plan.l // 2, gate_y + bar_half))
+        shapes.append(rect("GatPoly", centre - plan.l // 2, y0 - d["Gat.c"], centre + plan.l // 2, gate_y + bar_half))
     pad_x = track(0)
     shapes.append(rect("GatPoly", pad_x - bar_half, gate_y - bar_half, gate_centres[-1] + plan.l // 2, gate_y + bar_half))
-    if gate_y - bar_half - y1 < rule("Gat.d") or gate_y - cont_half - y1 < rule("Cnt.e"):
+    if gate_y - bar_half - y1 < d["Gat.d"] or gate_y - cont_half - y1 < d["Cnt.e"]:
         raise RuleError("gate bar too near the Activ")
     shapes.append(rect("Cont", pad_x - cont_half, gate_y - cont_half, pad_x + cont_half, gate_y + cont_half))
-    shapes += tech.via_rects("Via1", pad_x, gate_y)
+    shapes += tech.via_rects("Via1", pad_x, gate_y, d)
     strap_half = tech.metal_width("Metal2") // 2
     landing = tech.min_length("Metal2", 2 * strap_half)
-    reach = rule("V1.a") // 2 + rule("V1.c1")
+    reach = d["V1.a"] // 2 + d["V1.c1"]
     shapes.append(rect("Metal2", pad_x - reach, gate_y - strap_half, max(pad_x + reach, pad_x - reach + landing), gate_y + strap_half))
 
     # SOURCE AND DRAIN
     metal_half = tech.metal_width("Metal1") // 2
     for x in xs:
-        conts, (low, high) = contact_column(x, y0 + rule("Cnt.c"), y1 - rule("Cnt.c"))
+        conts, (low, high) = contact_column(x, y0 + d["Cnt.c"], y1 - d["Cnt.c"], d)
         shapes += conts
-        shapes.append(rect("Metal1", x - metal_half, low - rule("M1.c1"), x + metal_half, high + rule("M1.c1")))
+        shapes.append(rect("Metal1", x - metal_half, low - d["M1.c1"], x + metal_half, high + d["M1.c1"]))
     for terminal in ("S", "D"):
         columns = [track(column) for column in plan.terminal_columns(terminal)]
         for row in plan.strap_rows(terminal):
@@ -149,12 +151,12 @@ def mos_shapes(plan):
             right = max(columns[-1] + reach, columns[0] - reach + landing)
             shapes.append(rect("Metal2", columns[0] - reach, y - strap_half, right, y + strap_half))
             for x in columns:
-                shapes += tech.via_rects("Via1", x, y)
+                shapes += tech.via_rects("Via1", x, y, d)
 
     # IMPLANT AND OXIDE
     width, height = plan.width_tracks * PITCH, plan.height_tracks * PITCH
     if pmos:
-        grow = max(rule("pSD.i1"), rule("pSD.c"))
+        grow = max(d["pSD.i1"], d["pSD.c"])
         if grow > activ_margin + PITCH:
             raise RuleError("pSD does not fit its cell")
         shapes.append(rect("pSD", 0, 0, width, height))
@@ -173,7 +175,7 @@ def mos_pins(plan):
 
 def mos_template(kind):
     def plan_of(params):
-        return mos_plan(kind, params["w"], params["l"], params["nf"], params.get("rated", True))
+        return mos_plan(kind, params["w"], params["l"], params["nf"], params.get("rated", True), tech.dims(params.get("rules")))
 
     def bbox(params):
         plan = plan_of(params)
@@ -198,15 +200,16 @@ def mos_template(kind):
 
 
 # TIES
-def tie_shapes(kind, x0, y0, x1, y1):
+def tie_shapes(kind, x0, y0, x1, y1, d=None):
     """A tie strip of Activ on the rectangle given, with contacts and Metal1; p+ for the substrate, n+ for an NWell."""
-    need(min(x1 - x0, y1 - y0), "Act.a", "tie width", minimum=max(rule("Act.a"), rule("Cnt.a") + 2 * rule("Cnt.c")))
+    d = d or tech.dims()
+    need(min(x1 - x0, y1 - y0), "Act.a", "tie width", minimum=max(d["Act.a"], d["Cnt.a"] + 2 * d["Cnt.c"]))
     shapes = [rect("Activ", x0, y0, x1, y1)]
-    margin = rule("Cnt.c")
+    margin = d["Cnt.c"]
     if x1 - x0 >= y1 - y0:
-        shapes += contact_row((y0 + y1) // 2, x0 + margin, x1 - margin)
+        shapes += contact_row((y0 + y1) // 2, x0 + margin, x1 - margin, d)
     else:
-        shapes += contact_column((x0 + x1) // 2, y0 + margin, y1 - margin)[0]
+        shapes += contact_column((x0 + x1) // 2, y0 + margin, y1 - margin, d)[0]
     metal_half = tech.metal_width("Metal1") // 2
     if x1 - x0 >= y1 - y0:
         y = (y0 + y1) // 2
@@ -215,7 +218,7 @@ def tie_shapes(kind, x0, y0, x1, y1):
         x = (x0 + x1) // 2
         shapes.append(rect("Metal1", x - metal_half, y0, x + metal_half, y1))
     if kind == "ptap":
-        grow = rule("pSD.c1")
+        grow = d["pSD.c1"]
         shapes.append(rect("pSD", x0 - grow, y0 - grow, x1 + grow, y1 + grow))
     elif kind != "ntap":
         raise RuleError(f"unknown tie {kind}")
@@ -223,8 +226,9 @@ def tie_shapes(kind, x0, y0, x1, y1):
 
 
 # MIM UNIT
-def mim_plan(side):
-    need(side, "MIM.a", "MIM side")
+def mim_plan(side, d=None):
+    d = d or tech.dims()
+    need(side, "MIM.a", "MIM side", minimum=d["MIM.a"])
     area = (side / 1000) ** 2
     if area < tech.rule_um("MIM.f"):
         raise RuleError(f"MIM area {area:g} um2 is under MIM.f")
@@ -232,11 +236,12 @@ def mim_plan(side):
     return side
 
 
-def mim_shapes(side, x0=0, y0=0):
+def mim_shapes(side, x0=0, y0=0, d=None):
     """One cap_cmim: MIM on Metal5, TopVia1 over it, TopMetal1 across the vias. Metal5 and TopMetal1 are left to the array."""
-    mim_plan(side)
+    d = d or tech.dims()
+    mim_plan(side, d)
     shapes = [rect("MIM", x0, y0, x0 + side, y0 + side)]
-    size, space, enclosure = rule("TV1.a"), 2 * rule("TV1.b"), rule("MIM.d")
+    size, space, enclosure = d["TV1.a"], 2 * d["TV1.b"], d["MIM.d"]
     count = (side - 2 * enclosure + space) // (size + space)
     span = count * size + (count - 1) * space
     start = tech.snap((side - span) / 2, up=False)

@@ -9,31 +9,32 @@ import laygo2.object.template as ltemplate
 
 from . import devices, tech
 from .devices import rect, track
-from .tech import PITCH, rule, RuleError
+from .tech import PITCH, RuleError
 
 
 # GUARD RING
-def ring_shapes(kind, columns, rows, x0=0, y0=0):
+def ring_shapes(kind, columns, rows, x0=0, y0=0, d=None):
     """A tie ring on the tracks just outside a box of columns x rows tracks whose corner is at (x0, y0)."""
+    d = d or tech.dims()
     if columns < 1 or rows < 1:
         raise RuleError(f"a guard ring needs a box of one track at least, not {columns} x {rows}")
     left, right = x0 - PITCH // 2, x0 + columns * PITCH + PITCH // 2
     bottom, top = y0 - PITCH // 2, y0 + rows * PITCH + PITCH // 2
-    half = rule("Cnt.a") // 2 + rule("Cnt.c")
+    half = d["Cnt.a"] // 2 + d["Cnt.c"]
     metal = tech.metal_width("Metal1") // 2
-    corner = max(metal, rule("Cnt.a") // 2 + rule("M1.c1"))
+    corner = max(metal, d["Cnt.a"] // 2 + d["M1.c1"])
     shapes = []
     for x_low, y_low, x_high, y_high in ((left, bottom, right, bottom), (left, top, right, top),
                                          (left, bottom, left, top), (right, bottom, right, top)):
         shapes.append(rect("Activ", x_low - half, y_low - half, x_high + half, y_high + half))
         across_x, across_y = (corner, metal) if y_low == y_high else (metal, corner)
         shapes.append(rect("Metal1", x_low - across_x, y_low - across_y, x_high + across_x, y_high + across_y))
-    size = rule("Cnt.a") // 2
+    size = d["Cnt.a"] // 2
     points = {(x, y) for x in range(left, right + 1, PITCH) for y in (bottom, top)}
     points |= {(x, y) for y in range(bottom, top + 1, PITCH) for x in (left, right)}
     shapes += [rect("Cont", x - size, y - size, x + size, y + size) for x, y in sorted(points)]
     if kind == "ptap":
-        grow = half + rule("pSD.c1")
+        grow = half + d["pSD.c1"]
         shapes += [rect("pSD", left - grow, bottom - grow, right + grow, bottom + grow),
                    rect("pSD", left - grow, top - grow, right + grow, top + grow),
                    rect("pSD", left - grow, bottom - grow, left + grow, top + grow),
@@ -51,7 +52,7 @@ def guard_ring_template(kind):
         return {}
 
     def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
-        shapes = ring_shapes(kind, params["columns"], params["rows"])
+        shapes = ring_shapes(kind, params["columns"], params["rows"], d=tech.dims(params.get("rules")))
         return devices._virtual(name, f"ring_{kind}", shapes, [(params["columns"] + 2) * PITCH, (params["rows"] + 2) * PITCH],
                                 {}, transform, params)
 
@@ -63,14 +64,13 @@ WELL_MARGIN = 5  # half tracks: NWell edge 1.25 um outside the box
 SUBSTRATE_RING = 5  # ring track index outside the box: 4.5 tracks
 
 
-def well_margins():
-    """Check the ring and well placement against NW.e1, NW.f1 and NW.c1."""
-    half = rule("Cnt.a") // 2 + rule("Cnt.c")
-    well_edge = WELL_MARGIN * PITCH // 2
+def well_margins(d, well_edge=WELL_MARGIN * PITCH // 2):
+    """The NWell edge outside a PMOS box, held against NW.e1 (its n+ ring) and NW.f1 (the p+ ring beyond)."""
+    half = d["Cnt.a"] // 2 + d["Cnt.c"]
     ntap_outer = PITCH // 2 + half
     ptap_inner = SUBSTRATE_RING * PITCH - PITCH // 2 - half
-    tech.need(well_edge - ntap_outer, "NW.e1", "NWell enclosure of its ring")
-    tech.need(ptap_inner - well_edge, "NW.f1", "NWell space to the substrate ring")
+    tech.need(well_edge - ntap_outer, "NW.e1", "NWell enclosure of its ring", minimum=d["NW.e1"])
+    tech.need(ptap_inner - well_edge, "NW.f1", "NWell space to the substrate ring", minimum=d["NW.f1"])
     return well_edge
 
 
@@ -111,7 +111,8 @@ def stage(sizing):
     name = sizing["cell"]
     grids = tech.grids()
     placement, m3m2, m1m2 = grids["placement"], grids["m3m2"], grids["m1m2"]
-    well_margins()
+    d = tech.dims(sizing.get("rules"))
+    edge = well_margins(d)
     design = ldb.Design(name=name, libname="pumpgen")
     templates = {kind: devices.mos_template(kind) for kind in devices.MOS_KINDS}
 
@@ -119,7 +120,7 @@ def stage(sizing):
     groups = {"sg13_hv_pmos": [], "sg13_hv_nmos": []}
     for device, kind, nets in stage_devices(sizing["diode"]):
         size = sizing["devices"][device]
-        plan = devices.mos_plan(kind, size["w"], size["l"], size["nf"])
+        plan = devices.mos_plan(kind, size["w"], size["l"], size["nf"], d=d)
         groups[kind].append(Placed(device, plan, 0, nets))
     height = max(placed.plan.height_tracks for group in groups.values() for placed in group)
     buses = {net: height + n for n, net in enumerate(BUS_ORDER)}
@@ -135,23 +136,22 @@ def stage(sizing):
         placed.column, column = column, column + placed.plan.width_tracks
     nmos_columns = column - pmos_columns - SUBSTRATE_RING
     for placed in [*groups["sg13_hv_pmos"], *groups["sg13_hv_nmos"]]:
-        params = {"w": placed.plan.w, "l": placed.plan.l, "nf": placed.plan.nf}
+        params = {"w": placed.plan.w, "l": placed.plan.l, "nf": placed.plan.nf, "rules": sizing.get("rules")}
         design.place(inst=templates[placed.plan.kind].generate(name=placed.name, params=params), grid=placement,
                      mn=[placed.column, 0])
 
     # 3. RINGS, WELL AND OXIDE
     outer = SUBSTRATE_RING - 1
-    design.place(inst=guard_ring_template("ntap").generate(name="ring_well", params={"columns": pmos_columns, "rows": rows}),
+    design.place(inst=guard_ring_template("ntap").generate(name="ring_well", params={"columns": pmos_columns, "rows": rows, "rules": sizing.get("rules")}),
                  grid=placement, mn=[0, 0])
     design.place(inst=guard_ring_template("ptap").generate(
-        name="ring_pmos", params={"columns": pmos_columns + 2 * outer, "rows": rows + 2 * outer}),
+        name="ring_pmos", params={"columns": pmos_columns + 2 * outer, "rows": rows + 2 * outer, "rules": sizing.get("rules")}),
         grid=placement, mn=[-outer, -outer])
     design.place(inst=guard_ring_template("ptap").generate(
-        name="ring_nmos", params={"columns": nmos_columns, "rows": rows + 2 * outer}),
+        name="ring_nmos", params={"columns": nmos_columns, "rows": rows + 2 * outer, "rules": sizing.get("rules")}),
         grid=placement, mn=[pmos_columns + SUBSTRATE_RING, -outer])
-    edge = well_margins()
     design.append(rect("NWell", -edge, -edge, pmos_columns * PITCH + edge, rows * PITCH + edge))
-    oxide = SUBSTRATE_RING * PITCH + rule("Cnt.a") // 2 + rule("Cnt.c") + rule("TGO.a")
+    oxide = SUBSTRATE_RING * PITCH + d["Cnt.a"] // 2 + d["Cnt.c"] + d["TGO.a"]
     right = (pmos_columns + SUBSTRATE_RING + nmos_columns) * PITCH
     design.append(rect("ThickGateOx", -oxide, -oxide, right + oxide - PITCH * (SUBSTRATE_RING - 1), rows * PITCH + oxide))
 
@@ -188,8 +188,9 @@ def cap_array(sizing):
     """Equal cap_cmim units in rows and columns, one Metal5 plate under them all and one TopMetal1 plate over them."""
     name = sizing["cell"]
     side, gap = sizing["unit"], sizing["gap"]
-    tech.need(gap, "MIM.b", "space between MIM units")
-    devices.mim_plan(side)
+    d = tech.dims(sizing.get("rules"))
+    tech.need(gap, "MIM.b", "space between MIM units", minimum=d["MIM.b"])
+    devices.mim_plan(side, d)
     columns, rows = sizing["columns"], sizing["rows"]
     if columns < 1 or rows < 1:
         raise RuleError(f"{name}: an array needs one unit at least")
@@ -197,11 +198,11 @@ def cap_array(sizing):
     shapes = []
     for i in range(columns):
         for j in range(rows):
-            shapes += devices.mim_shapes(side, i * (side + gap), j * (side + gap))
+            shapes += devices.mim_shapes(side, i * (side + gap), j * (side + gap), d)
     width, height = columns * side + (columns - 1) * gap, rows * side + (rows - 1) * gap
-    bottom = rule("MIM.c")
+    bottom = d["MIM.c"]
     shapes.append(rect("Metal5", -bottom, -bottom, width + bottom, height + bottom))
-    top = rule("TV1.d") - rule("MIM.d")
+    top = d["TV1.d"] - d["MIM.d"]
     shapes.append(rect("TopMetal1", -top, -top, width + top, height + top))
     for n, shape in enumerate(shapes):
         design.append(shape)

@@ -18,7 +18,7 @@ def _lengths(value, where):
     if isinstance(value, dict):
         found = {}
         for key, item in value.items():
-            if key in LENGTHS:
+            if key in LENGTHS or where.endswith(".rules"):
                 if isinstance(item, bool) or not isinstance(item, (int, float)):
                     raise SizingError(f"{where}: {key} must be a number of um, not {item!r}")
                 nm = round(item * 1000)

@@ -160,6 +160,26 @@ def at_most(value, name, what, maximum):
     return value
 
 
+# DRAWN DIMENSIONS
+DRAWN = ["Act.a", "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Gat.c", "Gat.d", "M1.c1", "V1.a", "V1.c1",
+         "pSD.c", "pSD.c1", "pSD.i1", "TGO.a", "NW.e1", "NW.f1", "MIM.a", "MIM.b", "MIM.c", "MIM.d",
+         "TV1.a", "TV1.b", "TV1.d"]
+EXACT = {"Cnt.a", "V1.a", "TV1.a"}  # cuts drawn at exactly their size
+
+
+def dims(overrides=None):
+    """The rule values that the generators draw with, in nm; an override may widen one but never go under its rule."""
+    found = {name: rule(name) for name in DRAWN}
+    for name, value in (overrides or {}).items():
+        if name not in found:
+            raise RuleError(f"no drawn dimension is named {name}")
+        need(value, name, f"drawn {name}")
+        if name in EXACT and value != found[name]:
+            raise RuleError(f"{name} is a cut size and is drawn at exactly {found[name] / 1000:g} um")
+        found[name] = value
+    return found
+
+
 # Rated lengths for devices that see more than VDD (process specification, sg13_hv VGS 3.3 V)
 RATED_L = {"sg13_hv_nmos": 600, "sg13_hv_pmos": 500}
 GATE_RULE = {"sg13_hv_nmos": "Gat.a3", "sg13_hv_pmos": "Gat.a4"}
@@ -193,13 +213,14 @@ VIAS = {  # cut layer: (lower metal, upper metal, cut rule, lower enclosure, upp
 ENDCAP = {"Metal1": "V1.c1", "Metal2": "V2.c1", "Metal3": "V3.c1", "Metal4": "V4.c1"}
 
 
-def via_rects(cut, x=0, y=0):
+def via_rects(cut, x=0, y=0, d=None):
     """The cut and its two landing pads, centred on (x, y); each pad keeps its endcap in both directions."""
     lower, upper, size_rule, low_rule, up_rule = VIAS[cut]
-    half = rule(size_rule) // 2
+    value = (lambda name: d[name] if d and name in d else rule(name))
+    half = value(size_rule) // 2
     shapes = [lphys.Rect(xy=[[x - half, y - half], [x + half, y + half]], layer=[cut, "drawing"])]
     for metal, enclosure in ((lower, low_rule), (upper, up_rule)):
-        pad = half + max(rule(enclosure), rule(ENDCAP[metal]) if metal in ENDCAP else 0)
+        pad = half + max(value(enclosure), value(ENDCAP[metal]) if metal in ENDCAP else 0)
         width = max(pad, metal_width(metal) // 2, square_half(metal))
         shapes.append(lphys.Rect(xy=[[x - width, y - width], [x + width, y + width]], layer=[metal, "drawing"]))
     return shapes
