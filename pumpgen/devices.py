@@ -103,7 +103,7 @@ def mos_plan(kind, w, l, nf, rated=True, d=None):
     need(w, "Act.a", f"{kind} finger width", minimum=d["Act.a"])
     if w % PITCH or w < 2 * PITCH:
         raise RuleError(f"{kind} finger width {w} nm must be a whole number of {PITCH} nm tracks, two at least")
-    if not isinstance(nf, int) or nf < 1:
+    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
         raise RuleError(f"{kind} needs one finger at least, not {nf}")
     reach = l + 2 * d["Cnt.f"] + d["Cnt.a"]
     return MosPlan(kind, w, l, nf, w // PITCH, math.ceil(reach / PITCH), d)

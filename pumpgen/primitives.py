@@ -65,12 +65,13 @@ SUBSTRATE_RING = 5  # ring track index outside the box: 4.5 tracks
 
 
 def well_margins(d, well_edge=WELL_MARGIN * PITCH // 2):
-    """The NWell edge outside a PMOS box, held against NW.e1 (its n+ ring) and NW.f1 (the p+ ring beyond)."""
+    """The NWell edge outside a PMOS box, held against NW.e1 (its n+ ring), NW.f1 and NBL.f (the p+ ring beyond)."""
     half = d["Cnt.a"] // 2 + d["Cnt.c"]
     ntap_outer = PITCH // 2 + half
     ptap_inner = SUBSTRATE_RING * PITCH - PITCH // 2 - half
     tech.need(well_edge - ntap_outer, "NW.e1", "NWell enclosure of its ring", minimum=d["NW.e1"])
     tech.need(ptap_inner - well_edge, "NW.f1", "NWell space to the substrate ring", minimum=d["NW.f1"])
+    tech.need(ptap_inner - well_edge + tech.BURIED_INSIDE, "NBL.f", "grown nBuLay space to the substrate ring")
     return well_edge
 
 

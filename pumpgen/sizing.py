@@ -8,6 +8,8 @@ from . import tech
 
 LENGTHS = {"w", "l", "unit", "gap"}  # keys read as lengths in um and kept in nm
 KINDS = {"stage", "cap_array"}
+REQUIRED = {"stage": ("diode", "devices"), "cap_array": ("unit", "gap", "columns", "rows")}
+DEVICE_KEYS = ("w", "l", "nf")
 
 
 class SizingError(Exception):
@@ -48,7 +50,31 @@ def read(path):
         raise SizingError(f"{path}: cell {data['cell']!r} differs from the file's name")
     if data["kind"] not in KINDS:
         raise SizingError(f"{path}: unknown kind {data['kind']!r}")
-    return _lengths(data, path.stem)
+    found = _lengths(data, path.stem)
+    for key in REQUIRED[found["kind"]]:
+        if key not in found:
+            raise SizingError(f"{path}: a {found['kind']} needs '{key}'")
+    if found["kind"] == "stage":
+        _complete_stage(found, path)
+    return found
+
+
+def _complete_stage(data, path):
+    from .primitives import stage_devices
+
+    if not isinstance(data["devices"], dict):
+        raise SizingError(f"{path}: devices must be a mapping of device names to sizes")
+    try:
+        names = [name for name, _, _ in stage_devices(data["diode"])]
+    except tech.RuleError as error:
+        raise SizingError(f"{path}: {error}") from None
+    for name in names:
+        size = data["devices"].get(name)
+        if not isinstance(size, dict) or any(key not in size for key in DEVICE_KEYS):
+            raise SizingError(f"{path}: device {name} needs {', '.join(DEVICE_KEYS)}")
+    extra = set(data["devices"]) - set(names)
+    if extra:
+        raise SizingError(f"{path}: a stage has no device {', '.join(sorted(extra))}")
 
 
 def cells(folder="design"):

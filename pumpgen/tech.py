@@ -48,6 +48,8 @@ def kit_file(relative):
 def read_layer_map(path):
     """{(layer name, purpose): (GDS layer, datatype)} from a stream layer map such as sg13g2.map."""
     table = {}
+    if not Path(path).is_file():
+        raise TechError(f"layer map {path} does not exist")
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         text = line.split("#", 1)[0].strip()
         if not text:
@@ -67,6 +69,8 @@ def read_layer_map(path):
 
 def read_layer_properties(path):
     """{(layer name, purpose): (GDS layer, datatype)} from a KLayout .lyp file."""
+    if not Path(path).is_file():
+        raise TechError(f"layer properties {path} do not exist")
     text = Path(path).read_text()
     pairs = re.findall(r"<name>([^<]*)</name>\s*<source>([^<]*)</source>", text)
     if not pairs:
@@ -186,20 +190,7 @@ GATE_RULE = {"sg13_hv_nmos": "Gat.a3", "sg13_hv_pmos": "Gat.a4"}
 
 
 # BURIED LAYER
-def grown_buried_layer(well_width):
-    """The kit's deck grows nBuLay under an NWell as sized(-1.495 um).sized(0.495 um): 1 um inside, for wells about 3 um wide or more."""
-    return well_width - 2 * 1000 if well_width >= 2 * 1495 else 0
-
-
-def well_gap(width_a, width_b):
-    """Smallest PWell between NWells of different nets: NW.b1, and NBL.c and NBL.d for the buried layer grown under them."""
-    gap = rule("NW.b1")
-    inside = 1000
-    if grown_buried_layer(width_a) and grown_buried_layer(width_b):
-        gap = max(gap, rule("NBL.c") - 2 * inside)
-    if grown_buried_layer(width_a) or grown_buried_layer(width_b):
-        gap = max(gap, rule("NBL.d") - inside)
-    return gap
+BURIED_INSIDE = 1000  # the deck grows nBuLay as NWell sized -1.495 um then +0.495 um, so 1 um inside wells about 3 um wide
 
 
 # VIA TEMPLATES

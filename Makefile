@@ -1,0 +1,34 @@
+PYTHON := .venv/bin/python
+CONFIG := signoff/dickson_pump.toml
+
+.PHONY: all venv build png cells test signoff clean
+
+all: signoff
+
+# VIRTUAL ENVIRONMENT
+venv: .venv/.installed
+
+.venv/.installed: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# LAYOUTS AND SCHEMATICS
+build: venv
+	$(PYTHON) -m pumpgen.build --out build
+
+png: venv
+	$(PYTHON) -m pumpgen.build --out build --png doc
+
+cells: build
+	cp build/cells/*.spice cells/
+
+# CHECKS
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+- cell: stage1
+- kind: stage

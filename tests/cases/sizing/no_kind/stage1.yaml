@@ -1,0 +1,4 @@
+cell: stage1
+diode: sg13_hv_nmos
+devices:
+  switch: {w: 2.0, l: 0.5, nf: 6}

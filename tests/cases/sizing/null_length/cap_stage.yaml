@@ -1,0 +1,6 @@
+cell: cap_stage
+kind: cap_array
+unit: 36.5
+gap:
+columns: 2
+rows: 2

@@ -1,0 +1,12 @@
+import pytest
+
+from pumpgen import tech
+
+
+@pytest.fixture
+def fresh_kit():
+    tech.layers.cache_clear()
+    tech._rules.cache_clear()
+    yield
+    tech.layers.cache_clear()
+    tech._rules.cache_clear()

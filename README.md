@@ -1,0 +1,68 @@
+# Dickson charge pump on SG13G2
+
+We build a Dickson boost pump that makes a bias rail near 2.5 V from the 1.2 V core rail of an SG13G2 sensor node. A serial-type pump follows later, so that the two can be compared like for like. Every layout is drawn by our own laygo2 generators in pumpgen/ from the sizing files under design/, and every cell is signed off with `signoff`.
+
+## Building and checking
+
+Two commands do all set-up on a fresh machine:
+
+    make          # builds every layout and schematic from source, then runs signoff
+    make test     # runs the tests
+
+Both create the virtual environment .venv and install requirements.txt into it. The install is repeated only when requirements.txt changes. `make` ends with `signoff run signoff/dickson_pump.toml`, run from the project root.
+
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and SIGNOFF FAIL means that something failed outside that list.
+
+The other targets are:
+
+| target | action |
+|---|---|
+| venv | sets up .venv alone |
+| build | writes build/gds/CELL.gds and build/cells/CELL.spice for every cell |
+| png | writes a picture of every layout to doc/CELL.png |
+| cells | copies build/cells/*.spice to cells/, to refresh the committed schematics after a sizing change |
+| signoff | builds, then runs signoff |
+| clean | removes build/ |
+
+CI runs .ci/run on a clean checkout of main. It installs the Debian packages that are missing, runs `make test`, builds everything, runs signoff whole and prints signoff/pending. It fails when the tests fail or signoff ends in FAIL or ERROR.
+
+## Cells
+
+| cell | sizing | contents |
+|---|---|---|
+| stage1 | design/stage1.yaml | charge-transfer stage for n1: sg13_hv_pmos switch, well-switch pair and pull-up in their own NWell with an n+ ring, sg13_hv_nmos pull-down and parallel diode, all inside a p+ substrate ring |
+| stage2 | design/stage2.yaml | the same stage for n2 and VOUT, with an sg13_hv_pmos parallel diode in the switch's well |
+| cap_stage | design/cap_stage.yaml | 2 x 2 array of 36.5 um cap_cmim units (about 8 pF), bottom plate BOT on Metal5, top plate TOP on TopMetal1 |
+
+The stage ports are IN, OUT, G (the switch gate), PD and PDS (gate and source of the pull-down), WELL and VSS. The pump block that joins them with the clock is not built yet, and signoff/pending lists it with every other open item.
+
+## Tools
+
+The project needs these tools from the machine, which are not kept in the repository:
+
+- `signoff`, the sign-off tool, on PATH
+- ngspice, Magic, Netgen and KLayout
+- the IHP SG13G2 kit under $PDK_ROOT (ihp-sg13g2)
+- python3 with venv, and GNU make
+
+The Python packages come from PyPI at the versions pinned in requirements.txt, and the registry serves every one of them:
+
+- laygo2, for the generators
+- klayout, the PyPI wheel of klayout.db and klayout.lay, for GDS output and pictures
+- numpy and matplotlib, which laygo2 imports
+- PyYAML, for the sizing files
+- pytest
+
+## Repository layout
+
+| path | holds |
+|---|---|
+| pumpgen/ | Python package: technology, exporter, device templates, primitives and schematic writer |
+| design/ | sizing, one YAML file per cell |
+| cells/ | generated schematics, committed |
+| signoff/ | configuration, copies of the locked limits, pending list |
+| tests/ | pytest suites, with inputs we write in tests/cases, files from elsewhere in tests/fixtures and planted patches in tests/faults |
+| doc/ | notes, the design review's answers and layout pictures |
+| runs/ | short reports of runs, each naming its command and date |
+
+The schematics under cells/ are written from the sizing, never extracted from the layout. After a change under design/, `make cells` refreshes them and both are committed together. build/ is never committed.
