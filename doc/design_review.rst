@@ -48,13 +48,15 @@ test or run that covers it. A row marked open names the issue that will cover it
    * - DR6
      - 7*T*Iout/(C+Cp) for N = 3 holds only with T as one clock phase. Mixing conventions doubles the load drop.
      - medium
-     - The analysis keeps the document's T. Sizing uses N*Iout/(f*C).
-     - open: analysis tests (issue 3)
+     - The analysis keeps the document's T. Sizing uses N*Iout/(f(C+Cp)).
+     - tests/test_analysis.py (test_output_coefficients_for_three_stages, test_load_coefficient_takes_t_as_one_phase,
+       test_sizing_form_with_a_large_output_capacitor) and tests/test_ideal_bench.py (test_simulation_meets_the_model)
    * - DR7
      - Pulse-source clocks take back their charge on falling edges, so Cp costs nothing in the ideal-switch bench.
      - medium
      - Plates are driven from a VDD source through ideal switches.
-     - open: power comparison at alpha 0 and 0.1 (issue 3)
+     - tests/test_ideal_bench.py (test_parasitic_loss_is_drawn_from_vdd, and test_pulse_clock_hides_the_parasitic_loss
+       on the pulse-clock decks under tests/cases/analysis)
    * - DR8
      - Cross-gated well pair at ss_cold. During conduction the well floats 0.27 to 0.33 V above the source and VOUT
        falls to 2.51 V.

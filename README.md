@@ -36,6 +36,20 @@ CI runs .ci/run on a clean checkout of main. It installs the Debian packages tha
 
 The stage ports are IN, OUT, G (the switch gate), PD and PDS (gate and source of the pull-down), WELL and VSS. The pump block that joins them with the clock is not built yet, and signoff/pending lists it with every other open item.
 
+## Analysis
+
+pumpgen/analysis.py codes the parallel-type pump of Design methodology of charge pump circuits (sections 2.1 and 2.2) for any number of stages, and pumpgen/ideal_bench.py holds it against ngspice with ideal switches. doc/analysis.md gives the derivation and the results. The runs are started from the project root:
+
+| command | action |
+|---|---|
+| `.venv/bin/python -m pumpgen.ideal_bench grid` | runs the test grid and prints its worst deviations from the model |
+| `.venv/bin/python -m pumpgen.ideal_bench sweep` | runs the sweeps for N = 1 to 4 and writes the figures under doc/analysis |
+| `.venv/bin/python -m pumpgen.ideal_bench decks` | rewrites the committed decks under benches/analysis and tests/cases/analysis |
+
+Each ngspice run has a folder of its own under build/analysis and one thread, and the runs are spread over the cores. `make test` runs the test grid as well.
+
+pumpgen/power.py gives every power figure as a time-step weighted integral over a whole number of clock periods.
+
 ## Tools
 
 The project needs these tools from the machine, which are not kept in the repository:
@@ -51,6 +65,7 @@ The Python packages come from PyPI at the versions pinned in requirements.txt, a
 - klayout, the PyPI wheel of klayout.db and klayout.lay, for GDS output and pictures
 - numpy and matplotlib, which laygo2 imports
 - PyYAML, for the sizing files
+- sympy, for the analysis
 - pytest
 
 ## Repository layout
@@ -60,6 +75,7 @@ The Python packages come from PyPI at the versions pinned in requirements.txt, a
 | pumpgen/ | Python package: technology, exporter, device templates, primitives and schematic writer |
 | design/ | sizing, one YAML file per cell |
 | cells/ | generated schematics, committed |
+| benches/analysis/ | ideal-switch decks of the analysis, generated and committed |
 | signoff/ | configuration, copies of the locked limits, pending list |
 | tests/ | pytest suites, with inputs we write in tests/cases, files from elsewhere in tests/fixtures and planted patches in tests/faults |
 | doc/ | notes, the design review's answers and layout pictures |
