@@ -20,13 +20,16 @@ test or run that covers it. A row marked open names the issue that will cover it
      - Gate-drive pull-downs take gate phases nested inside the plate phases. The output switch's phase is lifted onto
        n1 by a bootstrap capacitor. The stage cell brings the pull-down gate (PD) and its reference (PDS) out as ports
        for this.
-     - open: nesting margins in the clock benches (issue 4), qrev_pc in the load bench (issue 5)
+     - signoff row gate_nesting at every corner on the extracted clock cells (0.95 ns worst, ff_hot), and
+       tests/test_clock_nesting.py, whose case with the nesting removed shows -6.9 ns of overlap. qrev_pc in the load
+       bench stays open (issue 5)
    * - DR2
      - ff_hot with EN low. Parked sg13_lv drivers leak 12 to 18 nA/um, about 0.46 to 0.93 uA in all against 100 nA.
      - high
      - Everything left between VDD and VSS while disabled is sg13_hv. The lv oscillator and pre-drivers sit behind an
        EN-driven sg13_hv_pmos header, and small sg13_hv_nmos hold the plates low.
-     - open: off bench of the clock cells at ff_hot (issue 4), row disabled_current (issue 6)
+     - signoff row clock_disabled_current on the extracted clock cells, 44.4 nA at ff_hot against 50 nA. Row
+       disabled_current of the block stays open (issue 6)
    * - DR3
      - ff_hot at 1 uA. VOUT reaches about 3.87 V and NMOS with a VSS body sit 3.8 to 3.9 V from it.
      - high
@@ -38,7 +41,8 @@ test or run that covers it. A row marked open names the issue that will cover it
      - ff_hot at 35 MHz. With both pump nodes and all overheads, efficiency is 47 to 49 %.
      - medium
      - Oscillator ceiling of 25 MHz at both fast corners, efficiency budgeted at every corner.
-     - open: oscillator bench at all four corners (issue 4), row efficiency (issue 6)
+     - signoff rows clock_freq_ceiling at every corner and clock_freq_ceiling_cold at the fast cold point (22.65 MHz).
+       Row efficiency stays open (issue 6)
    * - DR5
      - A removed p+ ring leaves its NMOS within 20 um of a neighbouring ring, so the kit's LU.b passes.
      - medium
@@ -68,7 +72,8 @@ test or run that covers it. A row marked open names the issue that will cover it
      - Frequency floor checked only at ss_cold, while a long-channel ring is slowest at ss_hot.
      - low
      - Floor at both slow corners and ceiling at both fast corners.
-     - open: oscillator bench rows at all four corners (issue 4)
+     - signoff rows clock_freq_floor and clock_freq_ceiling at all four corners on the extracted layout (12.20 MHz
+       worst, ss_hot)
    * - DR10
      - nBuLay grown under NWells breaks NBL.c and NBL.f where wells sit at NW.b1, and the well junction is missing
        from Magic's extraction and from alpha.

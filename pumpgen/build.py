@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import export, primitives, schematic, sizing
 
-GENERATORS = {"stage": primitives.stage, "cap_array": primitives.cap_array}
+GENERATORS = {"stage": primitives.stage, "cap_array": primitives.cap_array, "row": primitives.row}
 
 
 def build_cell(path, out):

@@ -11,6 +11,8 @@ from . import tech
 from .tech import PITCH, need, RuleError
 
 MOS_KINDS = ("sg13_hv_nmos", "sg13_hv_pmos")
+LV_KINDS = ("sg13_lv_nmos", "sg13_lv_pmos")
+ALL_KINDS = MOS_KINDS + LV_KINDS
 
 
 def rect(layer, x0, y0, x1, y1, purpose="drawing", netname=None):
@@ -93,10 +95,10 @@ class MosPlan:
 
 def mos_plan(kind, w, l, nf, rated=True, d=None):
     d = d or tech.dims()
-    if kind not in MOS_KINDS:
+    if kind not in ALL_KINDS:
         raise RuleError(f"unknown device {kind}")
     need(l, tech.GATE_RULE[kind], f"{kind} gate length")
-    if rated:
+    if rated and kind in tech.RATED_L:
         need(l, tech.GATE_RULE[kind], f"{kind} gate length (rated for 3.3 V)", minimum=tech.RATED_L[kind])
     if l % (2 * tech.grid_nm()):
         raise RuleError(f"{kind} gate length {l} nm must be a multiple of {2 * tech.grid_nm()} nm to centre on a track")
@@ -112,7 +114,7 @@ def mos_plan(kind, w, l, nf, rated=True, d=None):
 def mos_shapes(plan):
     """Every shape of one MOS, its Metal2 straps and its gate landing, from its origin."""
     shapes, d = [], plan.d
-    pmos = plan.kind == "sg13_hv_pmos"
+    pmos = plan.kind.endswith("pmos")
     cont_half = d["Cnt.a"] // 2
     activ_margin = cont_half + d["Cnt.c"]
     xs = [track(column) for column in plan.columns]
@@ -160,7 +162,8 @@ def mos_shapes(plan):
         if grow > activ_margin + PITCH:
             raise RuleError("pSD does not fit its cell")
         shapes.append(rect("pSD", 0, 0, width, height))
-    shapes.append(rect("ThickGateOx", 0, 0, width, height))
+    if plan.kind in MOS_KINDS:
+        shapes.append(rect("ThickGateOx", 0, 0, width, height))
     return shapes
 
 

@@ -101,11 +101,14 @@ def write_gds(layout, path):
 
 
 def write_png(gds, path, width=900, height=700):
-    """A picture of the top cell with the kit's layer colours."""
+    """A picture of the top cell with the kit's layer colours; a long cell gets a wider, flatter picture."""
     import klayout.lay as klay
 
     view = klay.LayoutView()
     view.load_layout(str(gds), True)
+    box = view.cellview(0).layout().top_cell().dbbox()
+    if box.width() > 3 * box.height():
+        width, height = 1600, max(240, int(1600 * box.height() / box.width() * 1.6))
     view.load_layer_props(str(tech.kit_file("libs.tech/klayout/tech/sg13g2.lyp")))
     view.max_hier()
     view.zoom_fit()

@@ -210,3 +210,176 @@ def cap_array(sizing):
     design.append(lphys.Pin(xy=[[0, 0], [width, height]], layer=["TopMetal1", "pin"], netname="TOP"))
     design.append(lphys.Pin(xy=[[-bottom, -bottom], [0, height]], layer=["Metal5", "pin"], netname="BOT"))
     return design
+
+
+# ROW CELL
+OXIDE_GAP = 3  # tracks between the rings of a thin-oxide section and a thick-oxide one
+WELL_CLEARANCE = 1200  # nm from NMOS Activ to the NWell above: NBL.d less the 1 um that nBuLay grows inside
+
+
+def row_nets(sizing):
+    """Every net of a row cell, ports first, in the order of their buses from the devices up."""
+    nets = list(sizing["ports"])
+    for size in sizing["devices"].values():
+        nets += [net for net in size["nets"] if net not in nets]
+    return nets
+
+
+@dataclass
+class Drop:
+    column: int
+    low: int
+    high: int
+    net: str
+
+
+def _clashes(drops, column, low, high, net):
+    """Two drops on one column need a free track between their via pads, even on the same net (M3.b)."""
+    return any(drop.column == column and drop.low <= high + 1 and low <= drop.high + 1 for drop in drops)
+
+
+def row(sizing):
+    """Thin-oxide and thick-oxide sections side by side, each a PMOS row over an NMOS row with the buses between.
+
+    Every PMOS row sits in an NWell of its own, tied by its n+ ring to the body net of its devices, and every section
+    has a p+ ring. Devices keep the order of the sizing file, each aligned over the one before it, so that a gate and
+    its neighbour share short buses. Each terminal drops on Metal3 to the Metal2 bus of its net, and every port is
+    labelled on its bus.
+    """
+    name = sizing["cell"]
+    grids = tech.grids()
+    placement, m3m2, m1m2 = grids["placement"], grids["m3m2"], grids["m1m2"]
+    rules = sizing.get("rules")
+    d = tech.dims(rules)
+    edge = well_margins(d)
+    design = ldb.Design(name=name, libname="pumpgen")
+    templates = {kind: devices.mos_template(kind) for kind in devices.ALL_KINDS}
+    outer = SUBSTRATE_RING - 1
+
+    # 1. PLANS AND SECTIONS
+    sections = {"thin": [], "thick": []}
+    for device, size in sizing["devices"].items():
+        plan = devices.mos_plan(size["kind"], size["w"], size["l"], size["nf"], rated=size.get("rated", False), d=d)
+        oxide = "thick" if size["kind"] in devices.MOS_KINDS else "thin"
+        sections[oxide].append(Placed(device, plan, 0, dict(zip("DGSB", size["nets"]))))
+    used = [oxide for oxide in ("thin", "thick") if sections[oxide]]
+    wells = {}
+    for oxide in used:
+        bodies = {placed.nets["B"] for placed in sections[oxide] if placed.plan.kind.endswith("pmos")}
+        if len(bodies) > 1:
+            raise RuleError(f"{name}: the {oxide}-oxide PMOS share one NWell, so one body net, not {sorted(bodies)}")
+        if bodies:
+            wells[oxide] = bodies.pop()
+    if "VSS" not in {net for oxide in used for placed in sections[oxide] for net in placed.nets.values()}:
+        raise RuleError(f"{name}: a row cell has a VSS net for its substrate rings")
+    nets = row_nets(sizing)
+    everything = [placed for oxide in used for placed in sections[oxide]]
+    nmos_height = max([placed.plan.height_tracks for placed in everything if placed.plan.kind.endswith("nmos")] or [0])
+    pmos_height = max([placed.plan.height_tracks for placed in everything if placed.plan.kind.endswith("pmos")] or [0])
+    first_bus = nmos_height + 1
+    buses = {net: first_bus + n for n, net in enumerate(nets)}
+    clearance = -(-(WELL_CLEARANCE + edge) // PITCH)
+    pmos_bottom = max(first_bus + len(nets) + 1, nmos_height + clearance)
+    top = pmos_bottom + pmos_height + outer
+
+    def pins(placed):
+        found = {}
+        for terminal, places in devices.mos_pins(placed.plan).items():
+            column, row_index = places[0]
+            if placed.plan.kind.endswith("pmos"):
+                row_index = pmos_bottom + placed.plan.height_tracks - 1 - row_index
+            found[terminal] = (placed.column + column, row_index)
+        return found
+
+    # 2. PLACEMENT
+    drops, column, spans = [], 0, {}
+    for oxide in used:
+        start = column + outer
+        cursor = {"pmos": start, "nmos": start}
+        anchor = start
+        for placed in sections[oxide]:
+            side = placed.plan.kind[-4:]
+            placed.column = max(cursor[side], anchor)
+            while True:
+                planned = [(x, min(y, buses[placed.nets[t]]), max(y, buses[placed.nets[t]]), placed.nets[t])
+                           for t, (x, y) in pins(placed).items()]
+                if not any(_clashes(drops, *entry) for entry in planned):
+                    break
+                placed.column += 1
+            drops += [Drop(*entry) for entry in planned]
+            anchor = placed.column
+            cursor[side] = placed.column + placed.plan.width_tracks
+        pmos_end = max([placed.column + placed.plan.width_tracks for placed in sections[oxide]
+                        if placed.plan.kind.endswith("pmos")] or [start])
+        nmos_end = max([placed.column + placed.plan.width_tracks for placed in sections[oxide]
+                        if placed.plan.kind.endswith("nmos")] or [start])
+        spans[oxide] = (start, pmos_end, max(pmos_end + outer, nmos_end))
+        column = spans[oxide][2] + 1 + (OXIDE_GAP if oxide == "thin" else 0)
+    for placed in everything:
+        params = {"w": placed.plan.w, "l": placed.plan.l, "nf": placed.plan.nf, "rated": False, "rules": rules}
+        instance = templates[placed.plan.kind].generate(name=placed.name, params=params,
+                                                        transform="MX" if placed.plan.kind.endswith("pmos") else "R0")
+        y = pmos_bottom + placed.plan.height_tracks if placed.plan.kind.endswith("pmos") else 0
+        design.place(inst=instance, grid=placement, mn=[placed.column, y])
+
+    # 3. RINGS, WELLS AND OXIDE
+    for oxide in used:
+        start, pmos_end, end = spans[oxide]
+        if oxide in wells:
+            design.place(inst=guard_ring_template("ntap").generate(
+                name=f"ring_well_{oxide}", params={"columns": pmos_end - start, "rows": pmos_height, "rules": rules}),
+                grid=placement, mn=[start, pmos_bottom])
+            design.append(rect("NWell", start * PITCH - edge, pmos_bottom * PITCH - edge, pmos_end * PITCH + edge,
+                               (pmos_bottom + pmos_height) * PITCH + edge))
+            tech.need((pmos_bottom - nmos_height) * PITCH - edge, "NBL.d", "NWell clearance over the NMOS row",
+                      minimum=WELL_CLEARANCE)
+        design.place(inst=guard_ring_template("ptap").generate(
+            name=f"ring_{oxide}", params={"columns": end - start + outer, "rows": top, "rules": rules}),
+            grid=placement, mn=[start - outer, 0])
+    if "thick" in used:
+        start, _, end = spans["thick"]
+        oxide = d["Cnt.a"] // 2 + d["Cnt.c"] + d["TGO.a"]
+        left, right = (start - outer - 1) * PITCH + PITCH // 2, end * PITCH + PITCH // 2
+        design.append(rect("ThickGateOx", left - oxide, -PITCH // 2 - oxide, right + oxide,
+                           top * PITCH + PITCH // 2 + oxide))
+        if "thin" in used:
+            space = left - oxide - (spans["thin"][2] * PITCH + PITCH // 2) - d["Cnt.a"] // 2 - d["Cnt.c"]
+            tech.need(space, "TGO.b", "ThickGateOx space to the thin-oxide ring", minimum=tech.rule("TGO.b"))
+
+    # 4. DROPS TO THE BUSES
+    reach = {net: [] for net in nets}
+    for placed in everything:
+        for terminal, (x, y) in pins(placed).items():
+            net = placed.nets[terminal]
+            design.append(m3m2.route(mn=[[x, y], [x, buses[net]]]))
+            design.append(m3m2.via(mn=[x, y]))
+            design.append(m3m2.via(mn=[x, buses[net]]))
+            reach[net].append(x)
+
+    # 5. TIES TO THE BUSES
+    for oxide, net in wells.items():
+        x, y = spans[oxide][0] - 1, pmos_bottom - 1
+        design.append(m1m2.via(mn=[x, y]))
+        design.append(m3m2.via(mn=[x, y]))
+        half, reach_cut = tech.metal_width("Metal2") // 2, d["V1.a"] // 2 + d["V1.c1"]
+        centre_x, centre_y = devices.track(x), devices.track(y)
+        length = max(tech.min_length("Metal2", 2 * half), 2 * reach_cut)
+        design.append(rect("Metal2", centre_x - reach_cut, centre_y - half, centre_x - reach_cut + length, centre_y + half))
+        design.append(m3m2.route(mn=[[x, y], [x, buses[net]]]))
+        design.append(m3m2.via(mn=[x, buses[net]]))
+        reach[net].append(x)
+    x = spans[used[0]][0] - outer - 1
+    design.append(m1m2.via(mn=[x, buses["VSS"]]))
+    reach["VSS"].append(x)
+
+    # 6. BUSES AND PORTS
+    for net, row_index in buses.items():
+        if not reach[net]:
+            raise RuleError(f"{name}: nothing reaches the {net} bus")
+        low, high = min(reach[net]), max(reach[net])
+        if low == high:
+            high = low + 1
+        design.append(m3m2.route(mn=[[low, row_index], [high, row_index]]))
+        if net in sizing["ports"]:
+            design.append(m3m2.pin(name=net, mn=[[low, row_index], [high, row_index]], netname=net))
+    return design

@@ -27,7 +27,15 @@ def cap_array_lines(sizing):
     return lines
 
 
-WRITERS = {"stage": stage_lines, "cap_array": cap_array_lines}
+def row_lines(sizing):
+    lines = [f".subckt {sizing['cell']} {' '.join(sizing['ports'])}"]
+    for name, size in sizing["devices"].items():
+        nets = dict(zip("DGSB", size["nets"]))
+        lines.append(mos_line(name, size["kind"], nets, size))
+    return lines
+
+
+WRITERS = {"stage": stage_lines, "cap_array": cap_array_lines, "row": row_lines}
 
 
 def spice(sizing, source):

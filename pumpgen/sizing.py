@@ -7,8 +7,9 @@ import yaml
 from . import tech
 
 LENGTHS = {"w", "l", "unit", "gap"}  # keys read as lengths in um and kept in nm
-KINDS = {"stage", "cap_array"}
-REQUIRED = {"stage": ("diode", "devices"), "cap_array": ("unit", "gap", "columns", "rows")}
+KINDS = {"stage", "cap_array", "row"}
+REQUIRED = {"stage": ("diode", "devices"), "cap_array": ("unit", "gap", "columns", "rows"), "row": ("ports", "devices")}
+ROW_KEYS = ("kind", "nets", "w", "l", "nf")
 DEVICE_KEYS = ("w", "l", "nf")
 
 
@@ -56,7 +57,33 @@ def read(path):
             raise SizingError(f"{path}: a {found['kind']} needs '{key}'")
     if found["kind"] == "stage":
         _complete_stage(found, path)
+    if found["kind"] == "row":
+        _complete_row(found, path)
     return found
+
+
+def _complete_row(data, path):
+    from .devices import ALL_KINDS
+
+    if not isinstance(data["ports"], list) or not data["ports"] or not all(isinstance(port, str) for port in data["ports"]):
+        raise SizingError(f"{path}: ports must be a list of net names")
+    if not isinstance(data["devices"], dict) or not data["devices"]:
+        raise SizingError(f"{path}: devices must be a mapping of device names to sizes")
+    used = set()
+    for name, size in data["devices"].items():
+        if not isinstance(size, dict) or any(key not in size for key in ROW_KEYS):
+            raise SizingError(f"{path}: device {name} needs {', '.join(ROW_KEYS)}")
+        if size["kind"] not in ALL_KINDS:
+            raise SizingError(f"{path}: device {name} has unknown kind {size['kind']!r}")
+        nets = size["nets"]
+        if not isinstance(nets, list) or len(nets) != 4 or not all(isinstance(net, str) for net in nets):
+            raise SizingError(f"{path}: device {name} needs four nets, drain gate source body")
+        if size["kind"].endswith("nmos") and nets[3] != "VSS":
+            raise SizingError(f"{path}: device {name} is an NMOS on the substrate, so its body is VSS")
+        used.update(nets)
+    unused = set(data["ports"]) - used
+    if unused:
+        raise SizingError(f"{path}: no device uses port {', '.join(sorted(unused))}")
 
 
 def _complete_stage(data, path):

@@ -186,7 +186,7 @@ def dims(overrides=None):
 
 # Rated lengths for devices that see more than VDD (process specification, sg13_hv VGS 3.3 V)
 RATED_L = {"sg13_hv_nmos": 600, "sg13_hv_pmos": 500}
-GATE_RULE = {"sg13_hv_nmos": "Gat.a3", "sg13_hv_pmos": "Gat.a4"}
+GATE_RULE = {"sg13_hv_nmos": "Gat.a3", "sg13_hv_pmos": "Gat.a4", "sg13_lv_nmos": "Gat.a", "sg13_lv_pmos": "Gat.a"}
 
 
 # BURIED LAYER

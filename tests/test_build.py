@@ -74,7 +74,9 @@ def test_top_cell_named_after_cell(built, path):
 def test_port_labels(built, path):
     layout = read_gds(built / "gds" / f"{path.stem}.gds")
     found = labels(layout)
-    assert sorted(text for text, _, _, _ in found) == sorted(PORTS[sizing.read(path)["kind"]])
+    found_sizing = sizing.read(path)
+    ports = found_sizing["ports"] if found_sizing["kind"] == "row" else PORTS[found_sizing["kind"]]
+    assert sorted(text for text, _, _, _ in found) == sorted(ports)
     for text, number, datatype, _ in found:
         assert (number, datatype) in LABELS, text
         assert datatype == 25

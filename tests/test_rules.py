@@ -49,7 +49,7 @@ def test_gate_length_centred(kind, rule_name):
 
 def test_unknown_device():
     with pytest.raises(RuleError, match="unknown device"):
-        devices.mos_plan("sg13_lv_nmos", 1000, 600, 1)
+        devices.mos_plan("nokit_nmos", 1000, 600, 1)
 
 
 # FINGER WIDTH

@@ -1,0 +1,197 @@
+import numpy as np
+
+from pumpgen import power
+
+NAMES = ("ck1", "ck2", "g1", "g2", "en")  # wrdata order of the clock bench
+LOW, MIDDLE, HIGH = 0.1, 0.5, 0.9  # fractions of VDD
+SKIP = 3  # CK1 periods left out after the first full-swing plate edge
+MIN_PERIODS = 5
+
+
+class ClockError(power.PowerError):
+    """A clock waveform that can't give a figure."""
+
+
+def read(path):
+    return power.read_printed(path, NAMES)
+
+
+# CROSSINGS
+def crossings(time, values, level, rising):
+    above = values >= level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    before, after = values[index], values[index + 1]
+    return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
+
+
+class Trace:
+    def __init__(self, name, time, values, vdd):
+        self.name = name.upper()
+        self.rising = {level: crossings(time, values, level * vdd, True) for level in (LOW, MIDDLE, HIGH)}
+        self.falling = {level: crossings(time, values, level * vdd, False) for level in (LOW, MIDDLE, HIGH)}
+
+    def edge(self, middle, rising):
+        """Times at which the edge through 50 % at middle starts (10 % or 90 %) and ends."""
+        same, other = (self.rising, self.falling) if rising else (self.falling, self.rising)
+        first, last = (LOW, HIGH) if rising else (HIGH, LOW)
+
+        # The search stops at the 50 % crossings either side, so a runt edge can't borrow a level
+        bounds = other[MIDDLE]
+        below = np.searchsorted(bounds, middle, "left")
+        above = np.searchsorted(bounds, middle, "right")
+        lower = bounds[below - 1] if below > 0 else -np.inf
+        upper = bounds[above] if above < bounds.size else np.inf
+        starts, ends = same[first], same[last]
+        begin = np.searchsorted(starts, middle, "right") - 1
+        end = np.searchsorted(ends, middle, "left")
+        if begin < 0 or starts[begin] <= lower or end >= ends.size or ends[end] >= upper:
+            direction = "rising" if rising else "falling"
+            raise ClockError(f"{self.name} {direction} edge at {middle * 1e9:.3f} ns doesn't swing "
+                             f"from {first * 100:.0f} % to {last * 100:.0f} % of VDD")
+        return starts[begin], ends[end]
+
+    def pulses(self):
+        """Plate pulses as (rising 50 %, rising 90 %, falling 90 %), leaving out runts."""
+        found = []
+        falls = self.falling[MIDDLE]
+        for rise in self.rising[MIDDLE]:
+            after = np.searchsorted(falls, rise, "right")
+            if after == falls.size:
+                break
+            try:
+                found.append((rise, self.edge(rise, True)[1], self.edge(falls[after], False)[0]))
+            except ClockError:
+                continue
+        return np.array(found).reshape(-1, 3)
+
+
+# FIGURES
+def measure(waves, vdd, skip=SKIP):
+    waves = _check(waves, vdd)
+    ck1, ck2, g1, g2, en = (Trace(name, waves["time"], waves[name], vdd) for name in NAMES)
+
+    # Start-up
+    if not en.rising[MIDDLE].size:
+        raise ClockError("EN never rises through 50 % of VDD")
+    enable = en.rising[MIDDLE][0]
+    full = np.concatenate([ck1.rising[HIGH], ck2.rising[HIGH]])
+    full = full[full > enable]
+    if not full.size:
+        raise ClockError("no plate rises through 90 % of VDD after EN")
+    first = full.min()
+
+    # Window of whole CK1 periods
+    rises = ck1.rising[MIDDLE]
+    rises = rises[rises > first][skip:]
+
+    # A run that ends inside a CK1 rising edge leaves that edge out of the window
+    while rises.size and not _completes(ck1, rises[-1]):
+        rises = rises[:-1]
+    periods = rises.size - 1
+    if periods < MIN_PERIODS:
+        raise ClockError(f"CK1 gives {max(periods, 0)} whole periods after the {skip} skipped, "
+                         f"at least {MIN_PERIODS} are needed")
+    start, stop = rises[0], rises[-1]
+    period = (stop - start) / periods
+
+    def anchors(trace, rising):
+        middles = (trace.rising if rising else trace.falling)[MIDDLE]
+        inside = middles[(middles >= start) & (middles < stop)]
+        if inside.size != periods:
+            direction = "rising" if rising else "falling"
+            raise ClockError(f"{trace.name} has {inside.size} {direction} edges in the {periods} periods "
+                             f"from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+        return inside
+
+    # Plate edges
+    edges = {(plate, rising): [plate.edge(middle, rising) for middle in anchors(plate, rising)]
+             for plate in (ck1, ck2) for rising in (True, False)}
+    edge_max = max(end - begin for pairs in edges.values() for begin, end in pairs)
+
+    # Dead times
+    dead = []
+    for falling, rising in ((ck1, ck2), (ck2, ck1)):
+        for middle in anchors(falling, False):
+            nearest = rising.rising[MIDDLE][np.argmin(np.abs(rising.rising[MIDDLE] - middle))]
+            dead.append(rising.edge(nearest, True)[0] - falling.edge(middle, False)[1])
+
+    # Nesting
+    on, off = [], []
+    for gate, plate in ((g1, ck1), (g2, ck2)):
+        margins = _margins(gate, plate, anchors(plate, True), stop)
+        on += [margin[0] for margin in margins]
+        off += [margin[1] for margin in margins]
+
+    figures = {
+        "freq_mhz": 1e-6 / period,
+        "period_ns": period * 1e9,
+        "dead_min_ns": min(dead) * 1e9,
+        "dead_max_pct": max(dead) / period * 100,
+        "nest_min_ns": min(on + off) * 1e9,
+        "nest_on_min_ns": min(on) * 1e9,
+        "nest_off_min_ns": min(off) * 1e9,
+        "edge_max_ns": edge_max * 1e9,
+        "t_start_ns": (first - enable) * 1e9,
+    }
+    bad = [name for name, value in figures.items() if not np.isfinite(value)]
+    if bad:
+        raise ClockError(f"figures {', '.join(bad)} are not finite")
+    return figures
+
+
+def _completes(trace, middle):
+    try:
+        trace.edge(middle, True)
+    except ClockError:
+        return False
+    return True
+
+
+def _margins(gate, plate, window, stop):
+    rises, falls = gate.rising[LOW], gate.falling[LOW]
+    if not rises.size:
+        raise ClockError(f"{gate.name} never rises through 10 % of VDD")
+    pulses = plate.pulses()
+    if not pulses.size:
+        raise ClockError(f"{plate.name} has no full-swing pulse")
+
+    # A gate pulse belongs to the plate pulse it overlaps most, or else to the nearest one, so
+    # a gate that leads or trails its plate gives a negative margin rather than a whole period.
+    margins = {middle: [] for middle in window}
+    for rise in rises:
+        after = np.searchsorted(falls, rise, "right")
+        if after == falls.size:
+            if rise < stop:
+                raise ClockError(f"{gate.name} rises at {rise * 1e9:.3f} ns and never falls through 10 % of VDD")
+            continue
+        fall = falls[after]
+        overlap = np.minimum(fall, pulses[:, 2]) - np.maximum(rise, pulses[:, 1])
+        middle, plate_on, plate_off = pulses[np.argmax(overlap)]
+        if middle in margins:
+            margins[middle].append((rise - plate_on, plate_off - fall))
+
+    empty = [middle for middle, found in margins.items() if not found]
+    if empty:
+        raise ClockError(f"{gate.name} has no pulse with the {plate.name} pulse at {empty[0] * 1e9:.3f} ns")
+    return [margin for found in margins.values() for margin in found]
+
+
+def _check(waves, vdd):
+    if not np.isfinite(vdd) or vdd <= 0:
+        raise ClockError(f"VDD must be a positive number of volts, not {vdd}")
+    missing = [name for name in ("time", *NAMES) if name not in waves]
+    if missing:
+        raise ClockError(f"no vector {', '.join(missing)} in the waveforms")
+    vectors = [np.asarray(waves[name], dtype=float) for name in ("time", *NAMES)]
+    if any(vector.shape != vectors[0].shape or vector.ndim != 1 for vector in vectors):
+        raise ClockError("waveforms must be one-dimensional vectors of equal length")
+    if vectors[0].size < 2:
+        raise ClockError(f"a waveform needs at least 2 points, not {vectors[0].size}")
+    if not all(np.isfinite(vector).all() for vector in vectors):
+        raise ClockError("a waveform holds NaN or infinity")
+    if (np.diff(vectors[0]) < 0).any():
+        raise ClockError("time decreases in the waveforms")
+    return dict(zip(("time", *NAMES), vectors))

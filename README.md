@@ -33,8 +33,10 @@ CI runs .ci/run on a clean checkout of main. It installs the Debian packages tha
 | stage1 | design/stage1.yaml | charge-transfer stage for n1: sg13_hv_pmos switch, well-switch pair and pull-up in their own NWell with an n+ ring, sg13_hv_nmos pull-down and parallel diode, all inside a p+ substrate ring |
 | stage2 | design/stage2.yaml | the same stage for n2 and VOUT, with an sg13_hv_pmos parallel diode in the switch's well |
 | cap_stage | design/cap_stage.yaml | 2 x 2 array of 36.5 um cap_cmim units (about 8 pF), bottom plate BOT on Metal5, top plate TOP on TopMetal1 |
+| oscillator | design/oscillator.yaml | enable-gated, current-starved sg13_lv ring with a NAND for EN, behind an sg13_hv_pmos header; ports VDD, VSS, EN, CK |
+| clock_driver | design/clock_driver.yaml | non-overlap latch with tapped delay chains, sg13_hv plate drivers CK1 and CK2, gate phases G1 and G2 nested inside them, hold-downs for EN low; ports VDD, VSS, EN, CK, CK1, CK2, G1, G2 |
 
-The stage ports are IN, OUT, G (the switch gate), PD and PDS (gate and source of the pull-down), WELL and VSS. The pump block that joins them with the clock is not built yet, and signoff/pending lists it with every other open item.
+The clock cells are row cells (kind `row` in their sizing files): each oxide gets a section with a PMOS row in its own NWell over an NMOS row, and the Metal2 buses run between the rows. doc/clock.md gives their design and results. The stage ports are IN, OUT, G (the switch gate), PD and PDS (gate and source of the pull-down), WELL and VSS. The pump block that joins them with the clock is not built yet, and signoff/pending lists it with every other open item.
 
 ## Analysis
 
@@ -75,6 +77,7 @@ The Python packages come from PyPI at the versions pinned in requirements.txt, a
 | pumpgen/ | Python package: technology, exporter, device templates, primitives and schematic writer |
 | design/ | sizing, one YAML file per cell |
 | cells/ | generated schematics, committed |
+| benches/ | signoff benches of the clock (clock.sp with its post script clock_figures.py, clock_off.sp) |
 | benches/analysis/ | ideal-switch decks of the analysis, generated and committed |
 | signoff/ | configuration, copies of the locked limits, pending list |
 | tests/ | pytest suites, with inputs we write in tests/cases, files from elsewhere in tests/fixtures and planted patches in tests/faults |
