@@ -11,8 +11,10 @@ GENERATORS = {"stage": primitives.stage, "cap_array": primitives.cap_array, "row
 
 def build_cell(path, out):
     found = sizing.read(path)
-    design = GENERATORS[found["kind"]](found)
-    gds = export.write_gds(export.to_layout(design, found["cell"]), Path(out) / "gds" / f"{found['cell']}.gds")
+    gds = None
+    if found["kind"] in GENERATORS:
+        design = GENERATORS[found["kind"]](found)
+        gds = export.write_gds(export.to_layout(design, found["cell"]), Path(out) / "gds" / f"{found['cell']}.gds")
     netlist = Path(out) / "cells" / f"{found['cell']}.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(schematic.spice(found, Path(path).as_posix()))
@@ -36,9 +38,9 @@ def main(argv=None):
         parser.error(f"no sizing files in {args.design}")
     for path in paths:
         cell, gds, netlist = build_cell(path, args.out)
-        if args.png:
+        if args.png and gds:
             export.write_png(gds, Path(args.png) / f"{cell}.png")
-        print(f"{cell}: {gds} {netlist}")
+        print(f"{cell}: {gds or 'no layout generator yet'} {netlist}")
     return 0
 
 

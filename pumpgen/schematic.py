@@ -35,7 +35,17 @@ def row_lines(sizing):
     return lines
 
 
-WRITERS = {"stage": stage_lines, "cap_array": cap_array_lines, "row": row_lines}
+def block_lines(sizing):
+    """Instances of the project's cells by name; signoff and the benches take their subcircuits from cells/."""
+    lines = [f".subckt {sizing['cell']} {' '.join(sizing['ports'])}"]
+    for name, entry in sizing["instances"].items():
+        lines.append(f"X{name} {' '.join(entry['nets'])} {entry['cell']}")
+    for name, size in (sizing.get("devices") or {}).items():
+        lines.append(f"XC{name} {' '.join(size['nets'])} cap_cmim w={_um(size['w'])} l={_um(size['l'])}")
+    return lines
+
+
+WRITERS = {"stage": stage_lines, "cap_array": cap_array_lines, "row": row_lines, "block": block_lines}
 
 
 def spice(sizing, source):

@@ -7,8 +7,8 @@ import yaml
 from . import tech
 
 LENGTHS = {"w", "l", "unit", "gap"}  # keys read as lengths in um and kept in nm
-KINDS = {"stage", "cap_array", "row"}
-REQUIRED = {"stage": ("diode", "devices"), "cap_array": ("unit", "gap", "columns", "rows"), "row": ("ports", "devices")}
+KINDS = {"stage", "cap_array", "row", "block"}
+REQUIRED = {"stage": ("diode", "devices"), "cap_array": ("unit", "gap", "columns", "rows"), "row": ("ports", "devices"), "block": ("ports", "instances")}
 ROW_KEYS = ("kind", "nets", "w", "l", "nf")
 DEVICE_KEYS = ("w", "l", "nf")
 
@@ -59,7 +59,31 @@ def read(path):
         _complete_stage(found, path)
     if found["kind"] == "row":
         _complete_row(found, path)
+    if found["kind"] == "block":
+        _complete_block(found, path)
     return found
+
+
+def _complete_block(data, path):
+    if not isinstance(data["ports"], list) or not all(isinstance(port, str) for port in data["ports"]):
+        raise SizingError(f"{path}: ports must be a list of net names")
+    if not isinstance(data["instances"], dict) or not data["instances"]:
+        raise SizingError(f"{path}: instances must be a mapping of instance names to cells and nets")
+    for name, entry in data["instances"].items():
+        if not isinstance(entry, dict) or not isinstance(entry.get("cell"), str) or not isinstance(entry.get("nets"), list):
+            raise SizingError(f"{path}: instance {name} needs a cell and a list of nets")
+        cell = Path(path).parent / f"{entry['cell']}.yaml"
+        if not cell.is_file():
+            raise SizingError(f"{path}: instance {name} is of cell {entry['cell']}, which has no sizing file")
+        ports = ports_of(read(cell))
+        if len(entry["nets"]) != len(ports):
+            raise SizingError(f"{path}: instance {name} gives {len(entry['nets'])} nets to the {len(ports)} ports "
+                              f"of {entry['cell']} ({' '.join(ports)})")
+    for name, size in (data.get("devices") or {}).items():
+        if not isinstance(size, dict) or size.get("kind") != "cap_cmim" or any(key not in size for key in ("nets", "w", "l")):
+            raise SizingError(f"{path}: device {name} of a block is a cap_cmim with nets, w and l")
+        if not isinstance(size["nets"], list) or len(size["nets"]) != 2:
+            raise SizingError(f"{path}: device {name} needs two nets, top plate first")
 
 
 def _complete_row(data, path):
@@ -106,3 +130,14 @@ def _complete_stage(data, path):
 
 def cells(folder="design"):
     return sorted(Path(folder).glob("*.yaml"))
+
+
+def ports_of(found):
+    """A cell's ports in the order of its subcircuit."""
+    from .primitives import STAGE_PORTS
+
+    if found["kind"] == "stage":
+        return list(STAGE_PORTS)
+    if found["kind"] == "cap_array":
+        return ["TOP", "BOT"]
+    return list(found["ports"])

@@ -1,0 +1,7 @@
+cell: pair
+kind: block
+ports: [VDD, VSS, EN, CK]
+instances:
+  ring: {cell: ring, nets: [VDD, VSS, EN]}
+devices:
+  boot: {kind: cap_cmim, nets: [CK, VSS], w: 10.0, l: 10.0}
