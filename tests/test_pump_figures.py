@@ -1,0 +1,142 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pumpgen import pump_figures
+from pumpgen.pump_figures import PumpError
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "pump"
+VDD = 1.2
+PERIOD = 50e-9
+
+
+def pump(periods=14, ripple=0.08, level=2.6, draw=60e-6, ripple_at=None):
+    """A square CK1, a sawtooth VOUT (linear droop, instant recharge at each CK1 rise) and a VDD current
+    that is draw during the high half and zero in the low half. Samples are dense near the edges and in
+    every high half, as a simulator's would be where the current flows."""
+    edges = np.arange(periods + 1) * PERIOD + 5e-9
+    dense = np.concatenate([edge + np.linspace(-1e-9, 1e-9, 401) for edge in edges]
+                           + [edge + PERIOD / 2 + np.linspace(-1e-9, 1e-9, 401) for edge in edges]
+                           + [edge + np.linspace(0, PERIOD / 2, 120) for edge in edges])
+    time = np.unique(np.concatenate([np.linspace(0, edges[-1] + 20e-9, 400), dense, edges, edges + PERIOD / 2]))
+    phase = ((time - 5e-9) % PERIOD) / PERIOD
+    ck1 = np.where(phase < 0.5, VDD, 0.0)
+    ck1[time < 5e-9] = 0.0
+    sizes = np.full(periods + 2, ripple)
+    if ripple_at is not None:
+        sizes[ripple_at[0]] = ripple_at[1]
+    count = np.clip(((time - 5e-9) // PERIOD).astype(int) + 1, 0, periods + 1)
+    vout = level + sizes[count] / 2 - sizes[count] * phase
+    ivdd = -np.where(phase < 0.5, draw, 0.0)
+    return {"time": time, "vout": vout, "vdd": np.full_like(time, VDD), "ivdd": ivdd, "ck1": ck1}
+
+
+# HAND VALUES
+def test_hand_values():
+    figures = pump_figures.measure(pump(), VDD, 20e-6)
+    assert figures["vout_v"] == pytest.approx(2.6, abs=1e-4)
+    assert figures["ripple_mv"] == pytest.approx(80, rel=1e-3)
+    assert figures["freq_mhz"] == pytest.approx(20, rel=1e-6)
+    assert figures["pin_uw"] == pytest.approx(VDD * 30e-6 * 1e6, rel=1e-3)
+    assert figures["pin_dc_uw"] == pytest.approx(figures["pin_uw"], rel=1e-9)
+    assert figures["pout_uw"] == pytest.approx(2.6 * 20, rel=1e-4)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 52 / 36, rel=1e-3)
+
+
+def test_plain_mean_would_miss():
+    waves = pump()
+    start, stop = pump_figures.window(waves["time"], waves["ck1"], VDD)
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    plain = np.mean(-waves["ivdd"][inside]) * VDD
+    assert abs(plain / (VDD * 30e-6) - 1) > 0.1
+
+
+# LIMITS AND WORST PICKS
+@pytest.mark.parametrize("level, passes", [(2.49, False), (2.51, True)])
+def test_vout_either_side_of_the_row(level, passes):
+    assert (pump_figures.measure(pump(level=level), VDD, 20e-6)["vout_v"] >= 2.5) == passes
+
+
+@pytest.mark.parametrize("ripple, passes", [(0.101, False), (0.099, True)])
+def test_ripple_either_side_of_the_row(ripple, passes):
+    assert (pump_figures.measure(pump(ripple=ripple), VDD, 20e-6)["ripple_mv"] <= 100) == passes
+
+
+@pytest.mark.parametrize("index", [5, 13])
+def test_ripple_takes_the_worst_period(index):
+    figures = pump_figures.measure(pump(ripple_at=(index, 0.15)), VDD, 20e-6)
+    assert figures["ripple_mv"] == pytest.approx(150, rel=2e-3)
+
+
+# SPICE NUMBERS
+@pytest.mark.parametrize("text, value", [("20u", 20e-6), ("1.5meg", 1.5e6), ("2e-5", 2e-5), ("10pF", 10e-12), ("0", 0.0)])
+def test_spice_numbers(text, value):
+    assert pump_figures.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "twenty", "20 u", "1..2"])
+def test_garbled_numbers(text):
+    with pytest.raises(PumpError):
+        pump_figures.spice_number(text)
+
+
+# FAILURES
+def test_too_few_periods():
+    with pytest.raises(PumpError, match="whole periods"):
+        pump_figures.measure(pump(periods=6), VDD, 20e-6)
+
+
+def test_missing_vector():
+    waves = pump()
+    del waves["ivdd"]
+    with pytest.raises(PumpError, match="ivdd"):
+        pump_figures.measure(waves, VDD, 20e-6)
+
+
+def test_no_input_power():
+    waves = pump()
+    waves["ivdd"] = -waves["ivdd"]
+    with pytest.raises(PumpError, match="no efficiency"):
+        pump_figures.measure(waves, VDD, 20e-6)
+
+
+def test_garbled_file():
+    with pytest.raises(pump_figures.power.PowerError):
+        pump_figures.read(CASES / "garbled_waves.txt")
+
+
+# POST SCRIPT
+def run_post(folder, **environment):
+    python = shutil.which("python3", path="/usr/local/bin:/usr/bin:/bin") or "python3"
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(environment)
+    return subprocess.run([python, "benches/load_figures.py"], cwd=ROOT, env=env, capture_output=True, text=True,
+                          timeout=60)
+
+
+def test_post_script_prints_every_figure(tmp_path):
+    waves = pump()
+    columns = [vector for name in pump_figures.NAMES for vector in (waves["time"], waves[name])]
+    np.savetxt(tmp_path / "load_waves.txt", np.column_stack(columns), fmt="%.10e")
+    done = run_post(tmp_path, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2", SIGNOFF_ILOAD="20u")
+    assert done.returncode == 0, done.stderr
+    names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
+    assert names == ["vout_v", "ripple_mv", "pin_uw", "pin_dc_uw", "pout_uw", "efficiency_pct", "freq_mhz"]
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_ILOAD"])
+def test_post_script_fails_without_its_settings(tmp_path, missing):
+    settings = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_ILOAD": "20u"}
+    del settings[missing]
+    done = run_post(tmp_path, **settings)
+    assert done.returncode != 0 and not done.stdout
+
+
+def test_post_script_fails_without_waves(tmp_path):
+    done = run_post(tmp_path, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2", SIGNOFF_ILOAD="20u")
+    assert done.returncode != 0 and not done.stdout
