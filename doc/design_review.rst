@@ -111,4 +111,6 @@ kept here.
      - ivdd_na is the current flowing from the supply into the VDD pin, positive when VDD delivers power, which is the
        ngspice source current with its sign reversed. The rule stands in the pending row of disabled_current until the
        off bench exists.
-     - open: off bench with a test that a 1 uA load from VDD to VSS reads +1000 (issue 5)
+     - tests/test_pump_figures.py (test_off_bench_reads_a_known_load_as_positive) runs the measurement lines of
+       benches/off.sp and benches/clock_off.sp with a 1 uA load from VDD to VSS and reads +1000. Row
+       disabled_current of the block stays open until the block is built (issues 5 and 6)

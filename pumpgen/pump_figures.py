@@ -13,8 +13,8 @@ class PumpError(power.PowerError):
     """A load-bench waveform that can't give a figure."""
 
 
-def read(path):
-    return power.read_printed(path, NAMES)
+def read(path, names=NAMES):
+    return power.read_printed(path, names)
 
 
 def spice_number(text):
@@ -67,3 +67,28 @@ def measure(waves, vdd, iload, periods=PERIODS):
         "efficiency_pct": 100 * pout / pin,
         "freq_mhz": periods / (stop - start) * 1e-6,
     }
+
+
+def first_crossing(time, values, level, after=-np.inf):
+    """The first time after 'after' that values rise through level, interpolated."""
+    above = values >= level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    found = time[index] + (level - values[index]) / (values[index + 1] - values[index]) * (time[index + 1] - time[index])
+    found = found[found > after]
+    return found[0] if found.size else None
+
+
+def startup(waves, vdd, target=2.5):
+    """EN rising through VDD/2 to VOUT first reaching the target, in us."""
+    for name in ("time", "en", "vout"):
+        if name not in waves:
+            raise PumpError(f"no vector {name} in the waveforms")
+    time, en, vout = (np.asarray(waves[name], dtype=float) for name in ("time", "en", "vout"))
+    power._vectors(time, en, vout)
+    enable = first_crossing(time, en, 0.5 * vdd)
+    if enable is None:
+        raise PumpError("EN never rises through VDD/2")
+    reached = first_crossing(time, vout, target, enable)
+    if reached is None:
+        raise PumpError(f"VOUT never reaches {target:g} V after EN, highest {vout.max():.4g} V")
+    return {"t_on_us": (reached - enable) * 1e6}

@@ -140,3 +140,49 @@ def test_post_script_fails_without_its_settings(tmp_path, missing):
 def test_post_script_fails_without_waves(tmp_path):
     done = run_post(tmp_path, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2", SIGNOFF_ILOAD="20u")
     assert done.returncode != 0 and not done.stdout
+
+
+# START-UP
+def ramp(end=3.0):
+    time = np.concatenate([np.linspace(0, 100e-9, 11), np.linspace(100.5e-9, 5e-6, 2000)])
+    en = np.where(time >= 100e-9, VDD, 0.0)
+    en[10] = 0.0
+    vout = np.clip((time - 100e-9) / 4e-6, 0, None) * end
+    return {"time": time, "en": en, "vout": vout}
+
+
+def test_startup_hand_value():
+    # EN crosses VDD/2 at 100.25 ns, VOUT reaches 2.5 V at 100 ns + 2.5/3 * 4 us
+    found = pump_figures.startup(ramp(), VDD)
+    assert found["t_on_us"] == pytest.approx((100e-9 + 2.5 / 3 * 4e-6 - 100.25e-9) * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("end, fails", [(2.49, True), (2.6, False)])
+def test_startup_needs_the_target(end, fails):
+    if fails:
+        with pytest.raises(PumpError, match="never reaches"):
+            pump_figures.startup(ramp(end * 4e-6 / 4.9e-6), VDD)
+    else:
+        assert pump_figures.startup(ramp(end * 4e-6 / 4.9e-6), VDD)["t_on_us"] > 0
+
+
+def test_startup_needs_en():
+    waves = ramp()
+    waves["en"] = np.zeros_like(waves["en"])
+    with pytest.raises(PumpError, match="EN never"):
+        pump_figures.startup(waves, VDD)
+
+
+# SIGN OF THE DISABLED CURRENT
+@pytest.mark.parametrize("deck", ["off.sp", "clock_off.sp"])
+def test_off_bench_reads_a_known_load_as_positive(tmp_path, deck):
+    # The bench's own measurement lines, with a 1 uA load from VDD to VSS in place of the block
+    text = (ROOT / "benches" / deck).read_text().splitlines()
+    control = text[text.index(".control"):]
+    lines = [text[0], "VDD vdd 0 1.2", "ILEAK vdd 0 1u", ".options abstol=1e-15"] + control
+    (tmp_path / "sign.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "sign.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    found = [line for line in done.stdout.splitlines() if line.startswith("ivdd_na = ")]
+    assert found, done.stdout + done.stderr
+    assert float(found[0].split(" = ")[1]) == pytest.approx(1000, rel=1e-6)
