@@ -41,7 +41,10 @@ def block_lines(sizing):
     for name, entry in sizing["instances"].items():
         lines.append(f"X{name} {' '.join(entry['nets'])} {entry['cell']}")
     for name, size in (sizing.get("devices") or {}).items():
-        lines.append(f"XC{name} {' '.join(size['nets'])} cap_cmim w={_um(size['w'])} l={_um(size['l'])}")
+        if size["kind"] == "cap_cmim":
+            lines.append(f"XC{name} {' '.join(size['nets'])} cap_cmim w={_um(size['w'])} l={_um(size['l'])}")
+        else:
+            lines.append(mos_line(name, size["kind"], dict(zip("DGSB", size["nets"])), size))
     return lines
 
 

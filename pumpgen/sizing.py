@@ -79,11 +79,23 @@ def _complete_block(data, path):
         if len(entry["nets"]) != len(ports):
             raise SizingError(f"{path}: instance {name} gives {len(entry['nets'])} nets to the {len(ports)} ports "
                               f"of {entry['cell']} ({' '.join(ports)})")
+    from .devices import ALL_KINDS
+
     for name, size in (data.get("devices") or {}).items():
-        if not isinstance(size, dict) or size.get("kind") != "cap_cmim" or any(key not in size for key in ("nets", "w", "l")):
-            raise SizingError(f"{path}: device {name} of a block is a cap_cmim with nets, w and l")
-        if not isinstance(size["nets"], list) or len(size["nets"]) != 2:
-            raise SizingError(f"{path}: device {name} needs two nets, top plate first")
+        if not isinstance(size, dict) or size.get("kind") not in ("cap_cmim", *ALL_KINDS):
+            raise SizingError(f"{path}: device {name} of a block is a cap_cmim or a MOS")
+        count = 2 if size["kind"] == "cap_cmim" else 4
+        keys = ("nets", "w", "l") if count == 2 else ROW_KEYS
+        if any(key not in size for key in keys):
+            raise SizingError(f"{path}: device {name} needs {', '.join(keys)}")
+        if not isinstance(size["nets"], list) or len(size["nets"]) != count:
+            raise SizingError(f"{path}: device {name} needs {count} nets" +
+                              (", top plate first" if count == 2 else ", drain gate source body"))
+        if count == 4:
+            from .devices import mos_plan
+
+            # A block's own transistors sit on pump nodes, so they keep the rated lengths
+            mos_plan(size["kind"], size["w"], size["l"], size["nf"], rated=True)
 
 
 def _complete_row(data, path):

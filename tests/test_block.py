@@ -11,10 +11,11 @@ def test_block_schematic():
     found = sizing.read(CASES / "good" / "pair.yaml")
     lines = schematic.spice(found, "pair.yaml").splitlines()
     assert lines[1:] == [".subckt pair VDD VSS EN CK", "Xring VDD VSS EN CK ring",
-                         "XCboot CK VSS cap_cmim w=10u l=10u", ".ends pair"]
+                         "XCboot CK VSS cap_cmim w=10u l=10u", "XMreset CK EN VSS VSS sg13_hv_nmos w=2u l=0.6u ng=2",
+                 ".ends pair"]
 
 
-@pytest.mark.parametrize("case, message", [("unknown_cell", "no sizing file"), ("bad_device", "two nets"),
+@pytest.mark.parametrize("case, message", [("unknown_cell", "no sizing file"), ("bad_device", "2 nets"),
                                            ("short_nets", "3 nets to the 4 ports")])
 def test_broken_block(case, message):
     with pytest.raises(sizing.SizingError, match=message):
@@ -27,3 +28,10 @@ def test_block_builds_its_schematic_alone(tmp_path, capsys):
     assert not (tmp_path / "gds" / "pair.gds").exists()
     assert (tmp_path / "gds" / "ring.gds").is_file()
     assert "pair: no layout generator yet" in capsys.readouterr().out
+
+
+def test_block_transistor_keeps_the_rated_length():
+    from pumpgen.tech import RuleError
+
+    with pytest.raises(RuleError, match="rated"):
+        sizing.read(CASES / "short_gate" / "pair.yaml")
