@@ -15,7 +15,7 @@ def waves(**levels):
     time = np.linspace(0, 1e-6, 11)
     found = {"time": time}
     for net in NETS:
-        found[f"v(xdut.{net})"] = np.full_like(time, levels.get(net, 0.0))
+        found[stress.probe(net)] = np.full_like(time, levels.get(net, 0.0))
     return found
 
 
@@ -88,7 +88,7 @@ def test_post_script(tmp_path):
                           env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True,
                           text=True, timeout=60)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.splitlines() == ["vstress_v = 3.4", "vout_peak_v = 3.45"]
+    assert done.stdout.splitlines() == ["vstress_v = 3.45", "vout_peak_v = 3.45"]
     assert len((tmp_path / "stress_devices.txt").read_text().splitlines()) == 12
 
 
@@ -101,3 +101,16 @@ def test_post_script_fails_on_a_broken_block(tmp_path):
                           env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True, timeout=60)
     assert done.returncode != 0 and not done.stdout
     assert "Traceback" not in done.stderr
+
+
+def test_ports_are_probed_at_the_bench_level():
+    assert stress.probe("VOUT") == "v(vout)"
+    assert stress.probe("VSS") == "0"
+    assert stress.probe("N1") == "v(xdut.n1)"
+
+
+def test_light_deck_writes_every_net():
+    text = stress.light_deck(CASES / "pump.yaml")
+    written = [line for line in text.splitlines() if line.startswith("wrdata")][0].split()[2:]
+    nets = {net for _, terminals in stress.pump_devices(CASES / "pump.yaml") for net in terminals.values()}
+    assert sorted(written) == sorted(stress.probe(net) for net in nets if net != "VSS")
