@@ -9,6 +9,7 @@ from pumpgen.tech import RuleError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "sizing"
 DESIGNS = sorted((ROOT / "design").glob("*.yaml"))
+LAYOUTS = [path for path in DESIGNS if sizing.read(path)["kind"] in build.GENERATORS]  # a block has no layout yet
 PORTS = {"stage": primitives.STAGE_PORTS, "cap_array": ["TOP", "BOT"]}
 LABELS = {tech.gds_layer(metal, "label"): metal for metal in tech.METALS}
 
@@ -54,7 +55,7 @@ def built(tmp_path_factory):
 
 
 def test_every_cell_written(built):
-    assert sorted(path.stem for path in (built / "gds").glob("*.gds")) == [path.stem for path in DESIGNS]
+    assert sorted(path.stem for path in (built / "gds").glob("*.gds")) == [path.stem for path in LAYOUTS]
     assert sorted(path.stem for path in (built / "cells").glob("*.spice")) == [path.stem for path in DESIGNS]
 
 
@@ -63,14 +64,14 @@ def test_schematic_matches_committed(built, path):
     assert (built / "cells" / f"{path.stem}.spice").read_text() == (ROOT / "cells" / f"{path.stem}.spice").read_text()
 
 
-@pytest.mark.parametrize("path", DESIGNS, ids=stem)
+@pytest.mark.parametrize("path", LAYOUTS, ids=stem)
 def test_top_cell_named_after_cell(built, path):
     layout = read_gds(built / "gds" / f"{path.stem}.gds")
     assert [cell.name for cell in layout.top_cells()] == [path.stem]
     assert layout.dbu == pytest.approx(0.001)
 
 
-@pytest.mark.parametrize("path", DESIGNS, ids=stem)
+@pytest.mark.parametrize("path", LAYOUTS, ids=stem)
 def test_port_labels(built, path):
     layout = read_gds(built / "gds" / f"{path.stem}.gds")
     found = labels(layout)
@@ -82,7 +83,7 @@ def test_port_labels(built, path):
         assert datatype == 25
 
 
-@pytest.mark.parametrize("path", DESIGNS, ids=stem)
+@pytest.mark.parametrize("path", LAYOUTS, ids=stem)
 def test_labels_on_pins(built, path):
     layout = read_gds(built / "gds" / f"{path.stem}.gds")
     cell = layout.top_cell()
@@ -91,7 +92,7 @@ def test_labels_on_pins(built, path):
         assert any(shape.box.contains(point) for shape in pins.each() if shape.is_box()), text
 
 
-@pytest.mark.parametrize("path", DESIGNS, ids=stem)
+@pytest.mark.parametrize("path", LAYOUTS, ids=stem)
 def test_cuts_land_on_both_metals(built, path):
     layout = read_gds(built / "gds" / f"{path.stem}.gds")
     cuts = 0

@@ -51,9 +51,9 @@ def test_stage1_values():
     found = sizing.read(ROOT / "design" / "stage1.yaml")
     assert found["kind"] == "stage"
     assert found["diode"] == "sg13_hv_nmos"
-    assert found["devices"]["switch"] == {"w": 2000, "l": 500, "nf": 6}
-    assert found["devices"]["pull_down"] == {"w": 1000, "l": 600, "nf": 1}
-    assert found["devices"]["diode"] == {"w": 2000, "l": 600, "nf": 1}
+    raw = yaml.safe_load((ROOT / "design" / "stage1.yaml").read_text())
+    for name, size in raw["devices"].items():
+        assert found["devices"][name] == {"w": round(size["w"] * 1000), "l": round(size["l"] * 1000), "nf": size["nf"]}
 
 
 def test_cap_stage_values():

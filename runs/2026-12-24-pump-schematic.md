@@ -1,0 +1,12 @@
+# Pump core on the schematic: load bench
+
+Run on 2026-12-24 with ngspice, one thread a run, at the four corners of the specification. Each deck was the title line of benches/load.sp, the kit's corner models (cornerMOSlv.lib, cornerMOShv.lib and cornerCAP.lib with cap_typ, cap_bcs or cap_wcs), `.param vdd iload=20u cload=10p`, the extracted `oscillator` and `clock_driver` that `signoff run signoff/dickson_pump.toml` left for the same corner, the generated cells/stage1.spice, stage2.spice, cap_stage.spice, cap_output.spice and dickson_pump.spice, and then the rest of benches/load.sp. The bench is not in signoff yet, so these figures are not signed off.
+
+| corner | vout_v | ripple_mv | efficiency_pct | pin_uw | freq_mhz |
+|---|---|---|---|---|---|
+| tt | 3.148 | 50.0 | 34.6 | 181.9 | 17.53 |
+| ss_cold | 2.585 | 64.7 | 38.1 | 135.8 | 14.71 |
+| ss_hot | 2.604 | 74.2 | 41.1 | 126.8 | 12.42 |
+| ff_hot | 3.551 | 48.1 | 30.4 | 233.8 | 16.22 |
+
+VOUT holds 3.4 % above its 2.5 V limit at ss_cold and the ripple is under its 100 mV limit at every corner. The efficiency misses 50 % at every corner. Scratch runs with the clock cells on a supply of their own, which are not kept, put their own draw (beyond the charge that the plates hand to the pump nodes) at 43 to 122 uW, a quarter to a half of the input power. The clock cells must come down to about 50 uW at tt before the row can be met.
