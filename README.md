@@ -33,6 +33,8 @@ CI runs .ci/run on a clean checkout of main. It installs the Debian packages tha
 | stage1 | design/stage1.yaml | charge-transfer stage for n1: sg13_hv_pmos switch, well-switch pair and pull-up in their own NWell with an n+ ring, sg13_hv_nmos pull-down and parallel diode, all inside a p+ substrate ring |
 | stage2 | design/stage2.yaml | the same stage for n2 and VOUT, with an sg13_hv_pmos parallel diode in the switch's well |
 | cap_stage | design/cap_stage.yaml | 2 x 2 array of 36.5 um cap_cmim units (about 8 pF), bottom plate BOT on Metal5, top plate TOP on TopMetal1 |
+| cap_output | design/cap_output.yaml | 3 x 2 array of 36.5 um cap_cmim units (about 12 pF) for VOUT |
+| dickson_pump | design/dickson_pump.yaml | the block's schematic: both clock cells, stage1 and stage2 on n1 and n2, a stage2 as the output switch with a bootstrapped pull-down phase, the capacitor arrays; no layout yet |
 | oscillator | design/oscillator.yaml | enable-gated, current-starved sg13_lv ring with a NAND for EN, behind an sg13_hv_pmos header; ports VDD, VSS, EN, CK |
 | clock_driver | design/clock_driver.yaml | non-overlap latch with tapped delay chains, sg13_hv plate drivers CK1 and CK2, gate phases G1 and G2 nested inside them, hold-downs for EN low; ports VDD, VSS, EN, CK, CK1, CK2, G1, G2 |
 
