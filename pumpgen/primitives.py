@@ -75,6 +75,19 @@ def well_margins(d, well_edge=WELL_MARGIN * PITCH // 2):
     return well_edge
 
 
+def draw_buses(design, grid, buses, reach, ports, name):
+    """Each net's Metal2 bus from the first to the last column that reaches it, labelled where it is a port."""
+    for net, row_index in buses.items():
+        if not reach[net]:
+            raise RuleError(f"{name}: nothing reaches the {net} bus")
+        low, high = min(reach[net]), max(reach[net])
+        if low == high:
+            high = low + 1
+        design.append(grid.route(mn=[[low, row_index], [high, row_index]]))
+        if net in ports:
+            design.append(grid.pin(name=net, mn=[[low, row_index], [high, row_index]], netname=net))
+
+
 # STAGE
 @dataclass
 class Placed:
@@ -170,14 +183,7 @@ def stage(sizing):
 
     # 5. BUSES AND PORTS
     reach["WELL"].append(-1)
-    for net, row in buses.items():
-        if not reach[net]:
-            raise RuleError(f"{name}: nothing reaches the {net} bus")
-        low, high = min(reach[net]), max(reach[net])
-        if low == high:
-            high = low + 1
-        design.append(m3m2.route(mn=[[low, row], [high, row]]))
-        design.append(m3m2.pin(name=net, mn=[[low, row], [high, row]], netname=net))
+    draw_buses(design, m3m2, buses, reach, buses, name)
     design.append(m1m2.via(mn=[-1, buses["WELL"]]))
     left = -SUBSTRATE_RING * PITCH + PITCH // 2
     design.append(lphys.Pin(xy=[[left - 110, 0], [left + 110, PITCH]], layer=["Metal1", "pin"], netname="VSS"))
@@ -373,13 +379,5 @@ def row(sizing):
     reach["VSS"].append(x)
 
     # 6. BUSES AND PORTS
-    for net, row_index in buses.items():
-        if not reach[net]:
-            raise RuleError(f"{name}: nothing reaches the {net} bus")
-        low, high = min(reach[net]), max(reach[net])
-        if low == high:
-            high = low + 1
-        design.append(m3m2.route(mn=[[low, row_index], [high, row_index]]))
-        if net in sizing["ports"]:
-            design.append(m3m2.pin(name=net, mn=[[low, row_index], [high, row_index]], netname=net))
+    draw_buses(design, m3m2, buses, reach, sizing["ports"], name)
     return design
