@@ -16,47 +16,7 @@ CL vout 0 {cload}
 
 .control
 set num_threads=1
-* The slow corners need a longer run for the same number of periods.
-let stop_time = 1.65e-6
-if rail < 1.1
-  let stop_time = 2.15e-6
-end
-tran 0.2n $&stop_time
-
-* WINDOW OF EIGHT WHOLE PERIODS
-meas tran supply find v(vdd) at=1n
-let half = supply / 2
-meas tran start when v(xdut.ck1)=$&half rise=16
-meas tran stop when v(xdut.ck1)=$&half rise=24
-let span = stop - start
-
-* OUTPUT
-meas tran vout_avg avg v(vout) from=$&start to=$&stop
-meas tran vout_max max v(vout) from=$&start to=$&stop
-meas tran vout_min min v(vout) from=$&start to=$&stop
-
-* POWER
-let pvdd = -v(vdd) * i(vdd)
-let qvdd = -i(vdd)
-let pvout = v(vout) * iload
-meas tran energy_in integ pvdd from=$&start to=$&stop
-meas tran charge_in integ qvdd from=$&start to=$&stop
-meas tran energy_out integ pvout from=$&start to=$&stop
-
-* FIGURES
-let vout_v = vout_avg
-let ripple_mv = 1e3 * (vout_max - vout_min)
-let pin_uw = 1e6 * energy_in / span
-let pin_dc_uw = 1e6 * supply * charge_in / span
-let pout_uw = 1e6 * energy_out / span
-let efficiency_pct = 100 * pout_uw / pin_uw
-let freq_mhz = 8 / span / 1e6
-echo "vout_v = $&vout_v"
-echo "ripple_mv = $&ripple_mv"
-echo "pin_uw = $&pin_uw"
-echo "pin_dc_uw = $&pin_dc_uw"
-echo "pout_uw = $&pout_uw"
-echo "efficiency_pct = $&efficiency_pct"
-echo "freq_mhz = $&freq_mhz"
+tran 0.1n 4.5u
+wrdata load_waves.txt v(vout) v(vdd) i(vdd) v(xdut.ck1)
 .endc
 .end

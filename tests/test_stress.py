@@ -114,3 +114,9 @@ def test_light_deck_writes_every_net():
     written = [line for line in text.splitlines() if line.startswith("wrdata")][0].split()[2:]
     nets = {net for _, terminals in stress.pump_devices(CASES / "pump.yaml") for net in terminals.values()}
     assert sorted(written) == sorted(stress.probe(net) for net in nets if net != "VSS")
+
+
+def test_committed_light_bench_is_generated(monkeypatch):
+    root = Path(__file__).parent.parent
+    monkeypatch.chdir(root)
+    assert (root / "benches" / "light.sp").read_text() == stress.light_deck("design/dickson_pump.yaml")
