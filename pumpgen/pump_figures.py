@@ -3,6 +3,7 @@ import re
 import numpy as np
 
 from pumpgen import power
+from pumpgen.clock_figures import crossings
 
 NAMES = ("vout", "vdd", "ivdd", "ck1")  # wrdata order of the load bench
 PERIODS = 10  # whole CK1 periods at the end of the run
@@ -27,9 +28,7 @@ def spice_number(text):
 
 def window(time, ck1, vdd, periods=PERIODS):
     """The last whole CK1 periods, from one rising 50 % crossing to another."""
-    above = ck1 >= 0.5 * vdd
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    rises = time[index] + (0.5 * vdd - ck1[index]) / (ck1[index + 1] - ck1[index]) * (time[index + 1] - time[index])
+    rises = crossings(time, ck1, 0.5 * vdd, True)
     if rises.size < periods + 1:
         raise PumpError(f"CK1 gives {max(rises.size - 1, 0)} whole periods, {periods} are needed")
     return rises[-periods - 1], rises[-1]
@@ -71,9 +70,7 @@ def measure(waves, vdd, iload, periods=PERIODS):
 
 def first_crossing(time, values, level, after=-np.inf):
     """The first time after 'after' that values rise through level, interpolated."""
-    above = values >= level
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    found = time[index] + (level - values[index]) / (values[index + 1] - values[index]) * (time[index + 1] - time[index])
+    found = crossings(time, values, level, True)
     found = found[found > after]
     return found[0] if found.size else None
 
