@@ -97,27 +97,49 @@ class Placed:
     nets: dict  # terminal: net
 
 
-STAGE_PORTS = ["IN", "OUT", "G", "PD", "PDS", "WELL", "VSS"]
-BUS_ORDER = ["G", "IN", "OUT", "WELL", "PD", "PDS"]
+EXTRAS = ("lift", "hold", "cascode")  # devices a stage may add to the base set
+BUS_ORDER = ["G", "IN", "OUT", "WELL", "PU", "PD", "PDS", "CG", "CAS"]
 
 
-def stage_devices(diode):
-    """The stage's devices as (name, kind, {terminal: net}), in their placement order."""
-    pmos = "sg13_hv_pmos"
+def stage_ports(extras=()):
+    """The stage's ports in the order of its subcircuit; the cascode's gate CG is a port only when it is drawn."""
+    return ["IN", "OUT", "G", "PD", "PDS", "PU", *(["CG"] if "cascode" in extras else []), "WELL", "VSS"]
+
+
+def stage_devices(diode, extras=()):
+    """The stage's devices as (name, kind, {terminal: net}), in their placement order.
+
+    The pull-up takes its gate from PU. A lift resets PU to OUT while the switch conducts, a hold pull-up gated from IN
+    keeps the switch off once OUT has risen above IN, and a cascode splits the pull-down's drain voltage.
+    """
+    unknown = set(extras) - set(EXTRAS)
+    if unknown:
+        raise RuleError(f"a stage has no device {', '.join(sorted(unknown))}")
+    pmos, nmos = "sg13_hv_pmos", "sg13_hv_nmos"
     found = [
         ("well_source", pmos, {"D": "WELL", "G": "G", "S": "IN", "B": "WELL"}),
         ("switch", pmos, {"D": "OUT", "G": "G", "S": "IN", "B": "WELL"}),
         ("well_cross", pmos, {"D": "WELL", "G": "IN", "S": "OUT", "B": "WELL"}),
-        ("pull_up", pmos, {"D": "G", "G": "IN", "S": "OUT", "B": "WELL"}),
+        ("pull_up", pmos, {"D": "G", "G": "PU", "S": "OUT", "B": "WELL"}),
     ]
+    if "lift" in extras:
+        found.append(("lift", pmos, {"D": "PU", "G": "G", "S": "OUT", "B": "WELL"}))
+    if "hold" in extras:
+        found.append(("hold", pmos, {"D": "G", "G": "IN", "S": "OUT", "B": "WELL"}))
     if diode == pmos:
         found.append(("diode", pmos, {"D": "OUT", "G": "OUT", "S": "IN", "B": "WELL"}))
-    found.append(("pull_down", "sg13_hv_nmos", {"D": "G", "G": "PD", "S": "PDS", "B": "VSS"}))
-    if diode == "sg13_hv_nmos":
+    if "cascode" in extras:
+        found.append(("cascode", nmos, {"D": "G", "G": "CG", "S": "CAS", "B": "VSS"}))
+    found.append(("pull_down", nmos, {"D": "CAS" if "cascode" in extras else "G", "G": "PD", "S": "PDS", "B": "VSS"}))
+    if diode == nmos:
         found.append(("diode", diode, {"D": "IN", "G": "IN", "S": "OUT", "B": "VSS"}))
     elif diode != pmos:
         raise RuleError(f"a stage diode is sg13_hv_nmos or sg13_hv_pmos, not {diode}")
     return found
+
+
+def stage_extras(sizing):
+    return tuple(name for name in EXTRAS if name in sizing["devices"])
 
 
 def stage(sizing):
@@ -132,13 +154,16 @@ def stage(sizing):
 
     # 1. PLANS
     groups = {"sg13_hv_pmos": [], "sg13_hv_nmos": []}
-    for device, kind, nets in stage_devices(sizing["diode"]):
+    extras = stage_extras(sizing)
+    for device, kind, nets in stage_devices(sizing["diode"], extras):
         size = sizing["devices"][device]
         plan = devices.mos_plan(kind, size["w"], size["l"], size["nf"], d=d)
         groups[kind].append(Placed(device, plan, 0, nets))
+    used = {net for group in groups.values() for placed in group for net in placed.nets.values()}
+    order = [net for net in BUS_ORDER if net in used]
     height = max(placed.plan.height_tracks for group in groups.values() for placed in group)
-    buses = {net: height + n for n, net in enumerate(BUS_ORDER)}
-    rows = height + len(BUS_ORDER)
+    buses = {net: height + n for n, net in enumerate(order)}
+    rows = height + len(order)
 
     # 2. PLACEMENT
     column = 0
@@ -170,7 +195,7 @@ def stage(sizing):
     design.append(rect("ThickGateOx", -oxide, -oxide, right + oxide - PITCH * (SUBSTRATE_RING - 1), rows * PITCH + oxide))
 
     # 4. DROPS TO THE BUSES
-    reach = {net: [] for net in BUS_ORDER}
+    reach = {net: [] for net in order}
     for placed in [*groups["sg13_hv_pmos"], *groups["sg13_hv_nmos"]]:
         for terminal, places in devices.mos_pins(placed.plan).items():
             net = placed.nets[terminal]
@@ -183,7 +208,7 @@ def stage(sizing):
 
     # 5. BUSES AND PORTS
     reach["WELL"].append(-1)
-    draw_buses(design, m3m2, buses, reach, buses, name)
+    draw_buses(design, m3m2, buses, reach, stage_ports(extras), name)
     design.append(m1m2.via(mn=[-1, buses["WELL"]]))
     left = -SUBSTRATE_RING * PITCH + PITCH // 2
     design.append(lphys.Pin(xy=[[left - 110, 0], [left + 110, PITCH]], layer=["Metal1", "pin"], netname="VSS"))

@@ -13,8 +13,9 @@ def mos_line(name, kind, nets, size):
 
 
 def stage_lines(sizing):
-    lines = [f".subckt {sizing['cell']} {' '.join(primitives.STAGE_PORTS)}"]
-    for name, kind, nets in primitives.stage_devices(sizing["diode"]):
+    extras = primitives.stage_extras(sizing)
+    lines = [f".subckt {sizing['cell']} {' '.join(primitives.stage_ports(extras))}"]
+    for name, kind, nets in primitives.stage_devices(sizing["diode"], extras):
         lines.append(mos_line(name, kind, nets, sizing["devices"][name]))
     return lines
 

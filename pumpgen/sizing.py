@@ -123,12 +123,12 @@ def _complete_row(data, path):
 
 
 def _complete_stage(data, path):
-    from .primitives import stage_devices
+    from .primitives import stage_devices, stage_extras
 
     if not isinstance(data["devices"], dict):
         raise SizingError(f"{path}: devices must be a mapping of device names to sizes")
     try:
-        names = [name for name, _, _ in stage_devices(data["diode"])]
+        names = [name for name, _, _ in stage_devices(data["diode"], stage_extras(data))]
     except tech.RuleError as error:
         raise SizingError(f"{path}: {error}") from None
     for name in names:
@@ -146,10 +146,10 @@ def cells(folder="design"):
 
 def ports_of(found):
     """A cell's ports in the order of its subcircuit."""
-    from .primitives import STAGE_PORTS
+    from .primitives import stage_extras, stage_ports
 
     if found["kind"] == "stage":
-        return list(STAGE_PORTS)
+        return stage_ports(stage_extras(found))
     if found["kind"] == "cap_array":
         return ["TOP", "BOT"]
     return list(found["ports"])

@@ -3,14 +3,15 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from pumpgen import build, primitives, sizing, tech
+from pumpgen import build, sizing, tech
 from pumpgen.tech import RuleError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "sizing"
 DESIGNS = sorted((ROOT / "design").glob("*.yaml"))
 LAYOUTS = [path for path in DESIGNS if sizing.read(path)["kind"] in build.GENERATORS]  # a block has no layout yet
-PORTS = {"stage": primitives.STAGE_PORTS, "cap_array": ["TOP", "BOT"]}
+STAGE_PORTS = ["IN", "OUT", "G", "PD", "PDS", "PU", "WELL", "VSS"]
+PORTS = {"stage1": STAGE_PORTS, "output_stage": STAGE_PORTS, "stage2": [*STAGE_PORTS[:6], "CG", *STAGE_PORTS[6:]]}
 LABELS = {tech.gds_layer(metal, "label"): metal for metal in tech.METALS}
 
 
@@ -76,7 +77,10 @@ def test_port_labels(built, path):
     layout = read_gds(built / "gds" / f"{path.stem}.gds")
     found = labels(layout)
     found_sizing = sizing.read(path)
-    ports = found_sizing["ports"] if found_sizing["kind"] == "row" else PORTS[found_sizing["kind"]]
+    if found_sizing["kind"] == "row":
+        ports = found_sizing["ports"]
+    else:
+        ports = ["TOP", "BOT"] if found_sizing["kind"] == "cap_array" else PORTS[path.stem]
     assert sorted(text for text, _, _, _ in found) == sorted(ports)
     for text, number, datatype, _ in found:
         assert (number, datatype) in LABELS, text

@@ -54,8 +54,17 @@ def test_subckt_closed(path):
 # STAGES
 @pytest.mark.parametrize("path", STAGES, ids=stem)
 def test_stage_ports(path):
-    assert subckt(netlist(path)) == [".subckt", path.stem, *primitives.STAGE_PORTS]
-    assert primitives.STAGE_PORTS == ["IN", "OUT", "G", "PD", "PDS", "WELL", "VSS"]
+    extras = primitives.stage_extras(sizing.read(path))
+    assert subckt(netlist(path)) == [".subckt", path.stem, *primitives.stage_ports(extras)]
+    assert primitives.stage_ports() == ["IN", "OUT", "G", "PD", "PDS", "PU", "WELL", "VSS"]
+    assert primitives.stage_ports(("lift", "hold")) == primitives.stage_ports()
+    assert primitives.stage_ports(("cascode",)) == ["IN", "OUT", "G", "PD", "PDS", "PU", "CG", "WELL", "VSS"]
+
+
+def test_stage2_brings_out_the_cascode_gate():
+    assert subckt(netlist(ROOT / "design" / "stage2.yaml")) == [
+        ".subckt", "stage2", "IN", "OUT", "G", "PD", "PDS", "PU", "CG", "WELL", "VSS"]
+    assert "CG" not in subckt(netlist(ROOT / "design" / "output_stage.yaml"))
 
 
 @pytest.mark.parametrize("path", STAGES, ids=stem)
@@ -63,7 +72,7 @@ def test_stage_devices(path):
     raw = yaml.safe_load(path.read_text())
     found = sizing.read(path)
     lines = [line for line in netlist(path).splitlines() if line.startswith("X")]
-    expected = primitives.stage_devices(found["diode"])
+    expected = primitives.stage_devices(found["diode"], primitives.stage_extras(found))
     assert len(lines) == len(expected) == len(raw["devices"])
     for line, (name, kind, nets) in zip(lines, expected):
         match = MOS_LINE.fullmatch(line)
@@ -75,6 +84,37 @@ def test_stage_devices(path):
         assert float(match[7]) == pytest.approx(size["w"] * size["nf"])
         assert float(match[8]) == pytest.approx(size["l"])
         assert int(match[9]) == size["nf"]
+
+
+# STAGE EXTRAS
+EXTRA_LINES = {
+    "stage2": ["XMlift PU G OUT WELL sg13_hv_pmos w=1u l=2u ng=1",
+               "XMhold G IN OUT WELL sg13_hv_pmos w=2u l=0.5u ng=1",
+               "XMcascode G CG CAS VSS sg13_hv_nmos w=4u l=0.6u ng=2",
+               "XMpull_down CAS PD PDS VSS sg13_hv_nmos w=4u l=0.6u ng=2"],
+    "output_stage": ["XMlift PU G OUT WELL sg13_hv_pmos w=1u l=2u ng=1",
+                     "XMhold G IN OUT WELL sg13_hv_pmos w=2u l=0.5u ng=1",
+                     "XMpull_down G PD PDS VSS sg13_hv_nmos w=4u l=0.6u ng=2"],
+}
+
+
+@pytest.mark.parametrize("cell", sorted(EXTRA_LINES))
+def test_stage_extras_on_their_nets(cell):
+    lines = netlist(ROOT / "design" / f"{cell}.yaml").splitlines()
+    assert "XMpull_up G PU OUT WELL sg13_hv_pmos w=16u l=0.5u ng=4" in lines
+    for line in EXTRA_LINES[cell]:
+        assert line in lines
+
+
+def test_stage_extras_read_from_the_sizing():
+    assert primitives.stage_extras(sizing.read(ROOT / "design" / "stage1.yaml")) == ()
+    assert primitives.stage_extras(sizing.read(ROOT / "design" / "output_stage.yaml")) == ("lift", "hold")
+    assert primitives.stage_extras(sizing.read(ROOT / "design" / "stage2.yaml")) == ("lift", "hold", "cascode")
+
+
+def test_unknown_extra_fails():
+    with pytest.raises(primitives.RuleError, match="no device boost"):
+        primitives.stage_devices("sg13_hv_pmos", ("lift", "boost"))
 
 
 def test_stage_diode_kinds():

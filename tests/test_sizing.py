@@ -51,9 +51,14 @@ def test_stage1_values():
     found = sizing.read(ROOT / "design" / "stage1.yaml")
     assert found["kind"] == "stage"
     assert found["diode"] == "sg13_hv_nmos"
-    raw = yaml.safe_load((ROOT / "design" / "stage1.yaml").read_text())
-    for name, size in raw["devices"].items():
-        assert found["devices"][name] == {"w": round(size["w"] * 1000), "l": round(size["l"] * 1000), "nf": size["nf"]}
+    assert found["devices"] == {
+        "switch": {"w": 2000, "l": 500, "nf": 12},
+        "well_source": {"w": 2000, "l": 500, "nf": 1},
+        "well_cross": {"w": 1000, "l": 500, "nf": 1},
+        "pull_up": {"w": 4000, "l": 500, "nf": 4},
+        "pull_down": {"w": 2000, "l": 600, "nf": 2},
+        "diode": {"w": 2000, "l": 600, "nf": 1},
+    }
 
 
 def test_cap_stage_values():
@@ -85,6 +90,7 @@ BROKEN = [  # case folder, cell, message
     ("no_gap", "cap_stage", "needs 'gap'"),
     ("no_diode", "stage1", "device diode needs"),
     ("extra_device", "stage1", "has no device bootstrap"),
+    ("unknown_extra", "stage2", "has no device boost"),
 ]
 
 
