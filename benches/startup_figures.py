@@ -3,13 +3,14 @@ import os
 import sys
 from pathlib import Path
 
-# signoff runs this with the system python3, outside the venv
+# signoff runs this from the project root with the venv python, which has the sizing reader's laygo2
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pumpgen import pump_figures  # noqa: E402
+from pumpgen import pump_figures, stress  # noqa: E402
 from pumpgen.power import PowerError  # noqa: E402
 
 WAVES = "startup_waves.txt"
+DECK = Path(__file__).resolve().parent / "startup.sp"
 
 
 def main():
@@ -18,10 +19,16 @@ def main():
         sys.exit(f"startup_figures: {', '.join(missing)} not set")
     try:
         vdd = pump_figures.spice_number(os.environ["SIGNOFF_VDD"])
-        waves = pump_figures.read(Path(os.environ["SIGNOFF_DIR"]) / WAVES, ("en", "vout"))
-        figures = pump_figures.startup(waves, vdd)
+        waves = stress.read_named(Path(os.environ["SIGNOFF_DIR"]) / WAVES)
+        start = pump_figures.start_state(waves, pump_figures.deck_start(DECK, {"vdd": vdd}))
+        missing = [vector for vector in ("v(en)", "v(vout)") if vector not in waves]
+        if missing:
+            raise PowerError(f"no waveform {', '.join(missing)}")
+        figures = pump_figures.startup({"time": waves["time"], "en": waves["v(en)"], "vout": waves["v(vout)"]}, vdd)
     except PowerError as error:
         sys.exit(f"startup_figures: {error}")
+    for vector, (first, level) in start.items():
+        print(f"start {vector} {first:.6g} V, .ic {level:.6g} V")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -119,7 +119,8 @@ def show(name, found):
 # NESTING
 @pytest.mark.xfail(strict=True, reason="the schematic has no wiring capacitance, so its oscillator runs near 29 MHz "
                                        "and the on margin is 0.36 ns at tt; the driver is sized for the extracted "
-                                       "layout, where signoff's gate_nesting row holds 0.64 ns at its worst corner")
+                                       "layout, where signoff's gate_nesting row gives 0.95 ns at its worst corner, "
+                                       "ff_hot; 0.64 ns is the fast cold check point of signoff sim")
 def test_drawn_design_nests(figures):
     show("drawn", figures["drawn"])
     assert figures["drawn"]["nest_min_ns"] >= NEST_MIN_NS

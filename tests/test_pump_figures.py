@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -58,12 +57,12 @@ def test_plain_mean_would_miss():
 
 # LIMITS AND WORST PICKS
 @pytest.mark.parametrize("level, passes", [(2.49, False), (2.51, True)])
-def test_vout_either_side_of_the_row(level, passes):
+def test_vout_either_side_of_the_limit(level, passes):
     assert (pump_figures.measure(pump(level=level), VDD, 20e-6)["vout_v"] >= 2.5) == passes
 
 
 @pytest.mark.parametrize("ripple, passes", [(0.101, False), (0.099, True)])
-def test_ripple_either_side_of_the_row(ripple, passes):
+def test_ripple_either_side_of_the_limit(ripple, passes):
     assert (pump_figures.measure(pump(ripple=ripple), VDD, 20e-6)["ripple_mv"] <= 100) == passes
 
 
@@ -110,38 +109,6 @@ def test_garbled_file():
         pump_figures.read(CASES / "garbled_waves.txt")
 
 
-# POST SCRIPT
-def run_post(folder, **environment):
-    python = shutil.which("python3", path="/usr/local/bin:/usr/bin:/bin") or "python3"
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env.update(environment)
-    return subprocess.run([python, "benches/load_figures.py"], cwd=ROOT, env=env, capture_output=True, text=True,
-                          timeout=60)
-
-
-def test_post_script_prints_every_figure(tmp_path):
-    waves = pump()
-    columns = [vector for name in pump_figures.NAMES for vector in (waves["time"], waves[name])]
-    np.savetxt(tmp_path / "load_waves.txt", np.column_stack(columns), fmt="%.10e")
-    done = run_post(tmp_path, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2", SIGNOFF_ILOAD="20u")
-    assert done.returncode == 0, done.stderr
-    names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
-    assert names == ["vout_v", "ripple_mv", "pin_uw", "pin_dc_uw", "pout_uw", "efficiency_pct", "freq_mhz"]
-
-
-@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_ILOAD"])
-def test_post_script_fails_without_its_settings(tmp_path, missing):
-    settings = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_ILOAD": "20u"}
-    del settings[missing]
-    done = run_post(tmp_path, **settings)
-    assert done.returncode != 0 and not done.stdout
-
-
-def test_post_script_fails_without_waves(tmp_path):
-    done = run_post(tmp_path, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2", SIGNOFF_ILOAD="20u")
-    assert done.returncode != 0 and not done.stdout
-
-
 # START-UP
 def ramp(end=3.0):
     time = np.concatenate([np.linspace(0, 100e-9, 11), np.linspace(100.5e-9, 5e-6, 2000)])
@@ -171,6 +138,53 @@ def test_startup_needs_en():
     waves["en"] = np.zeros_like(waves["en"])
     with pytest.raises(PumpError, match="EN never"):
         pump_figures.startup(waves, VDD)
+
+
+# START-UP POST SCRIPT
+def startup_waves(**first):
+    """Every vector of the committed start-up bench: EN and VOUT as ramp() gives them, the other nodes at 0 V."""
+    text = (ROOT / "benches" / "startup.sp").read_text()
+    vectors = next(line for line in text.splitlines() if line.startswith("wrdata")).split()[2:]
+    waves = ramp()
+    table = {"time": waves["time"], **{vector: np.zeros_like(waves["time"]) for vector in vectors}}
+    table["v(en)"], table["v(vout)"] = waves["en"], waves["vout"]
+    for vector, level in first.items():
+        table[vector][0] = level
+    return table
+
+
+def run_startup(folder, table):
+    names = [name for name in table if name != "time"]
+    rows = np.column_stack([vector for name in names for vector in (table["time"], table[name])])
+    np.savetxt(folder / "startup_waves.txt", rows, fmt="%.10e", header=" ".join(f"time {name}" for name in names),
+               comments="")
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2")
+    return subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "benches/startup_figures.py"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_startup_post_script(tmp_path):
+    done = run_startup(tmp_path, startup_waves())
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert "start v(xdut.gate3) 0 V, .ic 0 V" in lines
+    assert len([line for line in lines if line.startswith("start ")]) == 12
+    assert lines[-1] == f"t_on_us = {(100e-9 + 2.5 / 3 * 4e-6 - 100.25e-9) * 1e6:.6g}"
+
+
+def test_startup_post_script_checks_the_start_state(tmp_path):
+    done = run_startup(tmp_path, startup_waves(**{"v(xdut.gate3)": 0.02}))
+    assert done.returncode != 0 and not done.stdout
+    assert "v(xdut.gate3) at 0.02 V" in done.stderr and "Traceback" not in done.stderr
+
+
+def test_startup_post_script_names_a_missing_en(tmp_path):
+    table = startup_waves()
+    del table["v(en)"]
+    done = run_startup(tmp_path, table)
+    assert done.returncode != 0 and not done.stdout
+    assert "v(en)" in done.stderr
 
 
 # SIGN OF THE DISABLED CURRENT

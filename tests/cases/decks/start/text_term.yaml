@@ -1,0 +1,1 @@
+N1: [-1.5, 5.1, low]

@@ -1,0 +1,3 @@
+Parameters but no start state
+.param n1_ic={vdd}
+.end

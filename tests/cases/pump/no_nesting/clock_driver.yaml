@@ -1,0 +1,1 @@
+../../../../design/clock_driver.yaml

@@ -1,0 +1,1 @@
+../../../../design/output_stage.yaml

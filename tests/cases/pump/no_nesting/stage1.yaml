@@ -1,0 +1,1 @@
+../../../../design/stage1.yaml

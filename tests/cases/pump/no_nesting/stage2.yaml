@@ -1,0 +1,1 @@
+../../../../design/stage2.yaml
