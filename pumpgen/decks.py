@@ -159,7 +159,7 @@ def load_deck(block=BLOCK, start=START):
         "set num_threads=1",
         "set wr_vecnames",
         f"save {' '.join(vectors)}",
-        "tran 0.1n 2.4u",
+        "tran 0.1n 3u",
         f"wrdata load_waves.txt {' '.join(vectors)}",
         ".endc",
         ".end",

@@ -30,15 +30,33 @@ CI runs .ci/run on a clean checkout of main. It installs the Debian packages tha
 
 | cell | sizing | contents |
 |---|---|---|
-| stage1 | design/stage1.yaml | charge-transfer stage for n1: sg13_hv_pmos switch, well-switch pair and pull-up in their own NWell with an n+ ring, sg13_hv_nmos pull-down and parallel diode, all inside a p+ substrate ring |
-| stage2 | design/stage2.yaml | the same stage for n2 and VOUT, with an sg13_hv_pmos parallel diode in the switch's well |
+| stage1 | design/stage1.yaml | charge-transfer stage for N1, with an sg13_hv_nmos parallel diode |
+| stage2 | design/stage2.yaml | the stage for N2, with an sg13_hv_pmos parallel diode in the switch's well, a lift, a hold pull-up and a cascoded pull-down |
+| output_stage | design/output_stage.yaml | the output switch onto VOUT, as stage2 without the cascode |
 | cap_stage | design/cap_stage.yaml | 2 x 2 array of 36.5 um cap_cmim units (about 8 pF), bottom plate BOT on Metal5, top plate TOP on TopMetal1 |
-| cap_output | design/cap_output.yaml | 3 x 2 array of 36.5 um cap_cmim units (about 12 pF) for VOUT |
-| dickson_pump | design/dickson_pump.yaml | the block's schematic: both clock cells, stage1 and stage2 on n1 and n2, a stage2 as the output switch with a bootstrapped pull-down phase, the capacitor arrays; no layout yet |
-| oscillator | design/oscillator.yaml | enable-gated, current-starved sg13_lv ring with a NAND for EN, behind an sg13_hv_pmos header; ports VDD, VSS, EN, CK |
-| clock_driver | design/clock_driver.yaml | non-overlap latch with tapped delay chains, sg13_hv plate drivers CK1 and CK2, gate phases G1 and G2 nested inside them, hold-downs for EN low; ports VDD, VSS, EN, CK, CK1, CK2, G1, G2 |
+| cap_output | design/cap_output.yaml | 3 x 2 array of the same units (about 12 pF) for VOUT |
+| oscillator | design/oscillator.yaml | enable-gated, current-starved sg13_lv ring with a NAND for EN, behind an sg13_hv_pmos header |
+| clock_driver | design/clock_driver.yaml | non-overlap latch with tapped delay chains, sg13_hv plate drivers CK1 and CK2, gate phases G1 and G2 nested inside them, hold-downs for EN low |
+| dickson_pump | design/dickson_pump.yaml | the block: both clock cells, the three stages, the capacitor arrays, the lift and bootstrap capacitors; schematic only until its layout exists |
 
-The clock cells are row cells (kind `row` in their sizing files): each oxide gets a section with a PMOS row in its own NWell over an NMOS row, and the Metal2 buses run between the rows. doc/clock.md gives their design and results. The stage ports are IN, OUT, G (the switch gate), PD and PDS (gate and source of the pull-down), WELL and VSS. The pump block that joins them with the clock is not built yet, and signoff/pending lists it with every other open item.
+Every stage has an sg13_hv_pmos switch with a well-switch pair and a pull-up in its own NWell inside an n+ ring, and an sg13_hv_nmos pull-down, all inside a p+ substrate ring. Its ports are IN, OUT, G (the switch gate), PD and PDS (gate and source of the pull-down), PU (the pull-up's gate), CG (the cascode's gate, stage2 only), WELL and VSS. Each pull-up is driven by the gate phase of its own pull-down. In stage1 PU is G2 itself. In stage2 and the output stage PU sits at the stage output while the switch conducts, held there by the lift device, and a lift capacitor drops it by about 0.9 VDD when the gate phase ends. The hold pull-up, gated from IN, keeps the switch off once OUT is above IN even if PU has lost its level.
+
+The clock cells are row cells (kind `row`): each oxide gets a section with a PMOS row in its own NWell over an NMOS row, and the Metal2 buses run between the rows. doc/clock.md gives their design and results, and doc/sizing.md the stage capacitor and the parasitics.
+
+## Block benches
+
+The block's benches are written from its sizing by `.venv/bin/python -m pumpgen.decks`, so that their probes follow the stages, and the committed decks are checked against it.
+
+| bench | set-up | figures |
+|---|---|---|
+| benches/load.sp | EN high, every pump node started from benches/load_start.yaml, 20 uA and 10 pF, 3 us | vout_v, ripple_mv, efficiency_pct, pin_uw, pin_dc_uw, pout_uw, freq_mhz, qrev_pc, toff_margin_ns and well_mv, the last three also per switch |
+| benches/startup.sp | every node at 0 V (uic), VDD ramped in 10 ns, EN rising at 100 ns | t_on_us |
+| benches/off.sp | operating point with EN low and no load | ivdd_na, positive when VDD delivers power |
+| benches/light.sp | as start-up with 1 uA, 6 us | vstress_v, vout_peak_v |
+
+The post scripts benches/load_figures.py, startup_figures.py and light_figures.py run with the venv's python, because they read the sizing files. Each checks every pump node's first sample against its deck's .ic within 10 mV, and the load bench fails when VOUT moves more than a tenth of its ripple between the first and last period of its window. `.venv/bin/python -m pumpgen.decks fit SS_RUN TT_RUN FF_RUN` refits benches/load_start.yaml from signoff's load run folders at the three supplies after a change that moves the steady state.
+
+Two configurations under tests/cases/pump run the same benches on other netlists with `signoff sim`. extracted_clock/signoff.toml puts the clock cells as `signoff extract` writes them in place of their schematics, and no_nesting/signoff.toml takes a block whose pull-downs and lifts sit on the plates instead of the gate phases, whose decks and schematic are written into build/cases/no_nesting by pumpgen.decks --block and pumpgen.build --design.
 
 ## Analysis
 
@@ -53,6 +71,8 @@ pumpgen/analysis.py codes the parallel-type pump of Design methodology of charge
 Each ngspice run has a folder of its own under build/analysis and one thread, and the runs are spread over the cores. `make test` runs the test grid as well.
 
 pumpgen/power.py gives every power figure as a time-step weighted integral over a whole number of clock periods.
+
+`.venv/bin/python -m pumpgen.alpha` prints each pump node's parasitic capacitance and alpha, and each plate's alpha_b, from the cells that `signoff extract signoff/dickson_pump.toml` writes to build/extracted and the kit's NWell junction, which the extraction lacks. With `--clock CORNER=MHZ` for every corner it also prints the analysis prediction of VOUT. doc/sizing.md gives the results.
 
 ## Tools
 
@@ -76,14 +96,14 @@ The Python packages come from PyPI at the versions pinned in requirements.txt, a
 
 | path | holds |
 |---|---|
-| pumpgen/ | Python package: technology, exporter, device templates, primitives and schematic writer |
+| pumpgen/ | Python package: technology, exporter, device templates, primitives, sizing reader, schematic writer, block benches, figures and the analysis |
 | design/ | sizing, one YAML file per cell |
 | cells/ | generated schematics, committed |
-| benches/ | signoff benches of the clock (clock.sp with its post script clock_figures.py, clock_off.sp) |
+| benches/ | signoff benches of the clock and the block with their post scripts, and the start levels of the load bench |
 | benches/analysis/ | ideal-switch decks of the analysis, generated and committed |
 | signoff/ | configuration, copies of the locked limits, pending list |
 | tests/ | pytest suites, with inputs we write in tests/cases, files from elsewhere in tests/fixtures and planted patches in tests/faults |
 | doc/ | notes, the design review's answers and layout pictures |
 | runs/ | short reports of runs, each naming its command and date |
 
-The schematics under cells/ are written from the sizing, never extracted from the layout. After a change under design/, `make cells` refreshes them and both are committed together. build/ is never committed.
+The schematics under cells/ are written from the sizing, never extracted from the layout. After a change under design/, `make cells` refreshes them and both are committed together, and `.venv/bin/python -m pumpgen.decks` rewrites the block's benches. build/ is never committed.

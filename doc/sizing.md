@@ -1,6 +1,6 @@
 # Stage capacitor sizing
 
-Each of the two pumping stages has one cap_stage array on its node, 2 x 2 cap_cmim units of 36.5 um with the top plate on the pump node and the bottom plate on CK1 or CK2. The output node has its own 3 x 2 array. We size the stage capacitor by the sizing form of Charge pump analysis (section Sizing form), in which a large output capacitor leaves the load drop at N*Iout/(f(C+Cp)), and hold the prediction against the block's load bench.
+Each of the two pumping stages has one cap_stage array on its node, 2 x 2 cap_cmim units of 36.5 um with the top plate on the pump node and the bottom plate on CK1 or CK2. The output node has its own 3 x 2 array. We size the stage capacitor by the sizing form of our note Charge pump analysis (section Sizing form), which follows Design methodology of charge pump circuits (section 2.2) and in which a large output capacitor leaves the load drop at N*Iout/(f(C+Cp)), and hold the prediction against the block's load bench.
 
 ## Stage capacitor
 
@@ -48,4 +48,4 @@ At tt and ff_hot the prediction lands within 2 mV of the simulation. At ss_cold 
 
 With alpha = 0.0084, beta = 0.025 and x = T*Iout/(C*Vdd) = 0.059 (T one clock phase), the model gives 85.6 % with a large output capacitor and the mean output. It draws 75.0 uW from VDD, of which 72.0 uW is the ideal (N+1)*Iout*Vdd and the rest the node parasitics. The model has no bottom-plate loss, and 2*Cb*Vdd^2*f adds 2.4 uW.
 
-The simulation draws 164.1 uW. The clock cells' own draw at tt is about 70 uW (oscillator 18.9 uW, driver logic 26.0 uW, plate pre-drivers 19.8 uW and gate-phase logic 5.4 uW, as measured at the review of 2026-12-24 and listed in the efficiency budget of Dickson boost pump on SG13G2, section Stage count and sizing). With it the input comes to 147.5 uW, and the 64.1 uW delivered at 3.206 V gives 43.5 %. The remaining 16.6 uW, a tenth of the input, is the switch gate charge (7.8 uW in the same budget), charge sent back through the switches and the well switches, which this run does not split. Without the clock cells' draw the block would reach 68 %, so it is their draw that holds the block under the 50 % row.
+The simulation draws 164.1 uW. The clock cells' own draw at tt is about 70 uW (oscillator 18.9 uW, driver logic 26.0 uW, plate pre-drivers 19.8 uW and gate-phase logic 5.4 uW, as measured at the review of 2026-12-24 and listed in the efficiency budget of Dickson boost pump on SG13G2, section Stage count and sizing). With it the input comes to 147.5 uW, and the 64.1 uW delivered at 3.206 V gives 43.5 %. The remaining 16.6 uW, a tenth of the input, is the switch gate charge (7.8 uW in the same budget), charge sent back through the switches and the well switches, which this run does not split. Without the clock cells' draw the block would reach 68 %, so it is their draw that holds the block under the 50 % limit.
