@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/dickson_pump.toml
 
-.PHONY: all venv build png cells test signoff clean
+.PHONY: all venv build png cells test rules signoff clean
 
 all: signoff
 
@@ -26,6 +26,10 @@ cells: build
 # CHECKS
 test: venv
 	$(PYTHON) -m pytest -q tests
+
+# LU.b as the layout rules state it and wide-metal spacing on every built layout; markers in build/rules
+rules: venv
+	$(PYTHON) rules/own_rules.py --all build/gds
 
 signoff: build
 	signoff run $(CONFIG)

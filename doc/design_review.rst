@@ -56,7 +56,13 @@ that covers it. A row marked open names the issue that will cover it. Severity i
      - medium
      - The block fault removes the n+ ring of a switch's own well (fails LU.a). The own LU.b script is tested on a case
        with no tie within 20 um.
-     - open: rule script tests and the guard-ring fault (issue 7)
+     - rules/own_rules.py, run by ``make rules`` on every built layout in .ci/run, reads LU.b strictly: every point of
+       an N+ area within 20 um of a tie. tests/test_own_rules.py flags the stage-like case with its p+ ring removed and
+       no other tie (test_stage_without_any_tie), and the case with a neighbouring ring near one corner only
+       (test_stage_with_a_neighbour_near_one_corner), which the kit's deck passes (test_kit_deck_passes_the_neighbour_case,
+       run on the kit's deck). The fault tests/faults/no_well_ring.patch removes the n+ ring of the stage generator's
+       well, and signoff's faults check holds it to fail drc on stage1 (LU.a, 4 markers in a run of the kit's rules on
+       the patched stage1)
    * - DR6
      - 7*T*Iout/(C+Cp) for N = 3 holds only with T as one clock phase. Mixing conventions doubles the load drop.
      - medium

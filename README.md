@@ -21,10 +21,15 @@ The other targets are:
 | build | writes build/gds/CELL.gds and build/cells/CELL.spice for every cell |
 | png | writes a picture of every layout to doc/CELL.png |
 | cells | copies build/cells/*.spice to cells/, to refresh the committed schematics after a sizing change |
+| rules | runs rules/own_rules.py on every layout in build/gds, with markers in build/rules/CELL.lyrdb |
 | signoff | builds, then runs signoff |
 | clean | removes build/ |
 
-CI runs .ci/run on a clean checkout of main. It installs the Debian packages that are missing, runs `make test`, builds everything, runs signoff whole and prints signoff/pending. It fails when the tests fail or signoff ends in FAIL or ERROR.
+CI runs .ci/run on a clean checkout of main. It installs the Debian packages that are missing, runs `make test`, builds everything, runs `make rules` and signoff whole, and prints signoff/pending. It fails when the tests fail, the own rules find a violation or can't run, or signoff ends in FAIL or ERROR.
+
+## Own rules
+
+rules/own_rules.py measures two of the kit's rules as SG13G2 Layout Rules states them, with klayout.db: LU.b (every point of an N+ area outside an NWell within 20 um of a substrate tie) and the wide-metal spacings M1.e, M1.f, M2.e to M5.f and TM2.bR. The kit's deck passes an N+ area when any part of it is near a tie, so our LU.b is the stricter reading. `.venv/bin/python rules/own_rules.py GDS [--top CELL] [--report FILE.lyrdb]` checks one layout and prints one line per rule; it exits 1 on a violation and 2 on a missing or unreadable layout, a missing top cell, an empty layout or a layer map that does not parse. Layer numbers come from the kit's sg13g2.map and sg13g2.lyp.
 
 ## Cells
 
@@ -101,6 +106,7 @@ The Python packages come from PyPI at the versions pinned in requirements.txt, a
 | cells/ | generated schematics, committed |
 | benches/ | signoff benches of the clock and the block with their post scripts, and the start levels of the load bench |
 | benches/analysis/ | ideal-switch decks of the analysis, generated and committed |
+| rules/ | the own rule script |
 | signoff/ | configuration, copies of the locked limits, pending list |
 | tests/ | pytest suites, with inputs we write in tests/cases, files from elsewhere in tests/fixtures and planted patches in tests/faults |
 | doc/ | notes, the design review's answers and layout pictures |
