@@ -25,7 +25,7 @@ that covers it. A row marked open names the issue that will cover it. Severity i
      - signoff row gate_nesting at every corner on the extracted clock cells (0.95 ns worst, ff_hot), and
        tests/test_clock_nesting.py, whose case with the nesting removed shows -6.9 ns of overlap. The load bench's
        qrev_pc, held by the project row reverse_charge to 5 %, is under 0.01 % at tt, ss_hot and ff_hot on the
-       schematic and 0.0002 % at ss_cold with the extracted clock cells. The case tests/cases/pump/no_nesting, with
+       schematic and 0.021 % at ss_cold with the extracted clock cells. The case tests/cases/pump/no_nesting, with
        every pull-down and lift on the plates instead of the gate phases, sends back 43 % of the load charge through
        stage2 and 37 % through the output switch at tt (runs/2026-12-24-pump-core.md)
    * - DR2
@@ -82,8 +82,8 @@ that covers it. A row marked open names the issue that will cover it. Severity i
      - The source-side well switch (well_source) is gated from the switch's gate G, and the other (well_cross) is
        gated from IN. Both are in the stage cells, and LVS holds their wiring.
      - the load bench prints each switch's well rise above its source while its gate phase is high and it conducts
-       (well_stage1_mv, well_stage2_mv, well_output_mv), held to 50 mV by the project row well_to_source: 7.2 mV worst
-       on the schematic at tt, ss_hot and ff_hot, and 19 mV at ss_cold with the extracted clock cells
+       (well_stage1_mv, well_stage2_mv, well_output_mv), held to 50 mV by the project row well_to_source: 6.4 mV worst
+       on the schematic at tt, ss_hot and ff_hot, and 3.5 mV at ss_cold with the extracted clock cells
        (runs/2026-12-24-pump-core.md). The well_source devices are 2 um wide
    * - DR9
      - Frequency floor checked only at ss_cold, while a long-channel ring is slowest at ss_hot.
@@ -157,7 +157,7 @@ Second review
        while the switch conducts. A hold pull-up gated from IN is kept as a backstop.
      - signoff rows startup, switch_turn_off and reverse_charge. On the schematic start-up takes 0.80 to 4.23 us; at
        ss_cold the schematic clock driver does not run (C1). With the extracted clock cells start-up at ss_cold takes
-       about 2.9 us (runs/2026-12-24-pump-core.md)
+       3.03 us (runs/2026-12-24-pump-core.md)
    * - DR13
      - ff_hot at 1 uA: the stage2 pull-down saw 3.83 V.
      - high
@@ -185,14 +185,15 @@ Second review
    * - DR17
      - The load run took 197 to 285 s at tt.
      - medium
-     - 2.4 us at 0.1 ns with KLU and a start at the fitted steady state.
-     - open: 73 to 120 s a run on 8 busy cores (runs/2026-12-24-pump-core.md); the 60 s target is not met
+     - 3 us at 0.1 ns with KLU and a start at the fitted steady state.
+     - 55.9 s for one load run at tt on the schematic, alone on the machine (runs/2026-12-24-pump-core.md). With the
+       extracted clock cells a run has not been timed alone, so the target is still open there
    * - DR18
      - Stage2's pull-up on a VDD-based copy of G1 took 18 ns to turn the switch off at ss_cold.
      - high
      - PU2 is reset to N2 while the switch conducts and drops by about 0.9 VDD with G1, so its drive is referenced to
        N2 and stays within 3.3 V of every terminal.
-     - signoff row switch_turn_off. At ss_cold with the extracted clock cells the switch is off 0.6 ns after its
+     - signoff row switch_turn_off. At ss_cold with the extracted clock cells the switch is off 0.7 ns after its
        1.66 ns nesting margin, with no charge sent back to speak of; the redesigned driver needs a longer margin
        there (issue 12)
    * - DR19

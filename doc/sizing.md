@@ -6,15 +6,15 @@ Each of the two pumping stages has one cap_stage array on its node, 2 x 2 cap_cm
 
 The kit's cap_cmim model gives each unit 1.5 fF/um2 over its area and 40 aF/um over its perimeter, which is 2004 fF for a 36.5 um unit at tt. The cap_bcs and cap_wcs sections scale the area term alone, by 0.9 and 1.1. With the extracted plate-to-plate fringe of the array, C is 8.03 pF at tt, 7.23 pF at ss_cold and ss_hot and 8.83 pF at ff_hot in the pumpgen.alpha run below.
 
-We take the smallest array that holds the worst corner 3 to 6 % above the 2.5 V limit of vout_loaded, as Dickson boost pump on SG13G2 asks (section Stage count and sizing). The worst corner is ss_hot, where the clock is slowest and C is smallest. On the load bench of runs/2026-12-24-pump-core.md, five units per stage gave 2.70 V there (8 % above the limit) and four units give 2.636 V (5.4 %). At the ss_hot clock, with the C and alpha of that run, the sizing form puts the load drop at 0.35 V with five units, 0.44 V with four and 0.59 V with three. A three-unit array would lose another 0.15 V. The form alone then gives 2.54 V, and with the 54 mV by which the simulation falls short of the form at ss_hot about 2.49 V, under the limit. We therefore use four units.
+We take the smallest array that holds the worst corner 3 to 6 % above the 2.5 V limit of vout_loaded, as Dickson boost pump on SG13G2 asks (section Stage count and sizing). The worst corner is ss_hot, where the clock is slowest and C is smallest. On the load bench of runs/2026-12-24-pump-core.md, five units per stage gave 2.70 V there (8 % above the limit) and four units give 2.628 V (5.1 %). At the ss_hot clock, with the C and alpha of that run, the sizing form puts the load drop at 0.35 V with five units, 0.44 V with four and 0.59 V with three. A three-unit array would lose another 0.15 V. The form alone then gives 2.54 V, and with the 62 mV by which the simulation falls short of the form at ss_hot about 2.48 V, under the limit. We therefore use four units.
 
 ## Parasitics
 
-`.venv/bin/python -m pumpgen.alpha --clock tt=17.54 ss_cold=14.90 ss_hot=12.43 ff_hot=16.25` gave these figures on 2026-12-24, on the working tree over commit be4a405, from the cells extracted the same day by `signoff extract signoff/dickson_pump.toml stage1 stage2 output_stage cap_stage cap_output`. Cp is the capacitance of a node to VSS and VDD at tt.
+`.venv/bin/python -m pumpgen.alpha --clock tt=17.545 ss_cold=14.948 ss_hot=12.43 ff_hot=16.247` gave these figures on 2026-12-24 at commit f544d83, from the cells extracted the same day by `signoff extract signoff/dickson_pump.toml stage1 stage2 output_stage cap_stage cap_output`. The clock frequencies are those of run B of runs/2026-12-24-pump-core.md. Cp is the capacitance of a node to VSS and VDD at tt.
 
 | node | wiring (fF) | devices (fF) | NWell (fF) | Cp (fF) | alpha |
 |---|---|---|---|---|---|
-| N1 | 29.8 | 14.6 | 39.2 | 83.6 | 0.0104 |
+| N1 | 29.9 | 14.9 | 39.2 | 84.0 | 0.0105 |
 | N2 | 13.9 | 0.0 | 37.0 | 50.9 | 0.0063 |
 | VOUT | 16.1 | 0.0 | 34.0 | 50.1 | 0.0062 |
 
@@ -33,19 +33,19 @@ Cp leaves out the coupling between pump nodes (16.3 fF from N1 to N2 and 16.5 fF
 
 The prediction is (N+1)(Vdd - Vd) - N*alpha/(1+alpha)*Vdd - N*Iout/(f(C+Cp)) with N = 2, Iout = 20 uA, the measured clock f of each corner and alpha the mean of N1 and N2 from the same pumpgen.alpha run. We take Vd = 30 mV (beta = Vd/Vdd) at every corner, the drop that the same budget gave the charge-transfer switches. Their wells sit at the source while they conduct, so there is no threshold drop and what is left is resistive. One value for every corner lets the gap to the simulation show how that drop grows.
 
-The simulated figures come from runs/2026-12-24-pump-core.md, which ran ngspice 45 on 2026-12-24 with one thread a run, the committed benches/load.sp of the working tree, the block's generated schematics and the clock cells as extracted by signoff, and a load of 20 uA and 10 pF. They are not a sign-off. The block has no layout yet, and the extracted clock cells stand in for their schematics, because the schematic clock driver does not run at ss_cold (`signoff sim signoff/dickson_pump.toml clock --schematic --corner ss_cold` reports no whole CK1 period).
+The simulated figures come from run B of runs/2026-12-24-pump-core.md, which ran ngspice 45 on 2026-12-24 with one thread a run, benches/load.sp and the block's generated schematics at commit f544d83, the clock cells as extracted by signoff, and a load of 20 uA and 10 pF. They are not a sign-off. The block has no layout yet, and the extracted clock cells stand in for their schematics, because the schematic clock driver does not run at ss_cold (`signoff sim signoff/dickson_pump.toml clock --schematic --corner ss_cold` reports no whole CK1 period).
 
 | corner | Vdd (V) | f (MHz) | C (pF) | alpha | load drop (V) | VOUT predicted (V) | VOUT simulated (V) | ripple (mV) | efficiency (%) | VDD power (uW) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.20 | 17.54 | 8.027 | 0.0084 | 0.282 | 3.208 | 3.206 | 35.6 | 39.1 | 164.1 |
-| ss_cold | 1.08 | 14.90 | 7.226 | 0.0090 | 0.368 | 2.762 | 2.727 | 46.9 | 46.2 | 118.0 |
-| ss_hot | 1.08 | 12.43 | 7.230 | 0.0087 | 0.441 | 2.690 | 2.636 | 53.7 | 45.6 | 115.7 |
-| ff_hot | 1.32 | 16.25 | 8.829 | 0.0070 | 0.277 | 3.575 | 3.573 | 36.8 | 32.8 | 217.9 |
+| tt | 1.20 | 17.55 | 8.027 | 0.0084 | 0.282 | 3.208 | 3.203 | 35.6 | 38.9 | 164.5 |
+| ss_cold | 1.08 | 14.95 | 7.226 | 0.0090 | 0.367 | 2.764 | 2.723 | 48.7 | 45.8 | 118.8 |
+| ss_hot | 1.08 | 12.43 | 7.230 | 0.0088 | 0.441 | 2.690 | 2.628 | 57.7 | 45.1 | 116.5 |
+| ff_hot | 1.32 | 16.25 | 8.829 | 0.0070 | 0.277 | 3.575 | 3.570 | 36.8 | 32.7 | 218.4 |
 
-At tt and ff_hot the prediction lands within 2 mV of the simulation. At ss_cold and ss_hot the simulation falls 35 and 54 mV short, which in the form's terms is a switch drop of 42 and 48 mV instead of 30 mV. Both are the corners where the switches are weakest. The stage1 switch has only Vdd of gate drive (its source is VDD and its gate is pulled to VSS), 1.08 V there against an sg13_hv PMOS threshold of 0.78 V at ss and -40 C (Dickson boost pump on SG13G2, section Switches and wells), and the charge per period Iout/f is largest at ss_hot (1.61 pC against 1.14 pC at tt). The on-resistance and the charge still untransferred at the end of the conducting window therefore grow where the model keeps a fixed Vd and complete transfer. The simulation does not separate them from the gate charge that the pull-ups draw from the pump nodes.
+At tt and ff_hot the prediction lands within 5 mV of the simulation. At ss_cold and ss_hot the simulation falls 41 and 62 mV short, which in the form's terms is a switch drop of 44 and 51 mV instead of 30 mV. Both are the corners where the switches are weakest. The stage1 switch has only Vdd of gate drive (its source is VDD and its gate is pulled to VSS), 1.08 V there against an sg13_hv PMOS threshold of 0.78 V at ss and -40 C (Dickson boost pump on SG13G2, section Switches and wells), and the charge per period Iout/f is largest at ss_hot (1.61 pC against 1.14 pC at tt). The on-resistance and the charge still untransferred at the end of the conducting window therefore grow where the model keeps a fixed Vd and complete transfer. The simulation does not separate them from the gate charge that the pull-ups draw from the pump nodes.
 
 ## Efficiency at tt
 
 With alpha = 0.0084, beta = 0.025 and x = T*Iout/(C*Vdd) = 0.059 (T one clock phase), the model gives 85.6 % with a large output capacitor and the mean output. It draws 75.0 uW from VDD, of which 72.0 uW is the ideal (N+1)*Iout*Vdd and the rest the node parasitics. The model has no bottom-plate loss, and 2*Cb*Vdd^2*f adds 2.4 uW.
 
-The simulation draws 164.1 uW. The clock cells' own draw at tt is about 70 uW (oscillator 18.9 uW, driver logic 26.0 uW, plate pre-drivers 19.8 uW and gate-phase logic 5.4 uW, as measured at the review of 2026-12-24 and listed in the efficiency budget of Dickson boost pump on SG13G2, section Stage count and sizing). With it the input comes to 147.5 uW, and the 64.1 uW delivered at 3.206 V gives 43.5 %. The remaining 16.6 uW, a tenth of the input, is the switch gate charge (7.8 uW in the same budget), charge sent back through the switches and the well switches, which this run does not split. Without the clock cells' draw the block would reach 68 %, so it is their draw that holds the block under the 50 % limit.
+The simulation draws 164.5 uW. The clock cells' own draw at tt is about 70 uW (oscillator 18.9 uW, driver logic 26.0 uW, plate pre-drivers 19.8 uW and gate-phase logic 5.4 uW, as measured at the review of 2026-12-24 and listed in the efficiency budget of Dickson boost pump on SG13G2, section Stage count and sizing). With it the input comes to 147.5 uW, and the 64.1 uW delivered at 3.203 V gives 43.5 %. The remaining 17.0 uW, a tenth of the input, is the switch gate charge (7.8 uW in the same budget), charge sent back through the switches and the well switches, which this run does not split. Without the clock cells' draw the block would reach 68 %, so it is their draw that holds the block under the 50 % limit.

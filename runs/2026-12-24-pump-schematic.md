@@ -1,5 +1,7 @@
 # Pump core on the schematic: load bench
 
+The decks of this report were put together by hand and no commit holds them, and the block has changed since. Its figures are superseded by runs/2026-12-24-pump-core.md, whose decks are committed.
+
 Run on 2026-12-24 with ngspice, one thread a run, at the four corners of the specification. Each deck was the title line of benches/load.sp, the kit's corner models (cornerMOSlv.lib, cornerMOShv.lib and cornerCAP.lib with cap_typ, cap_bcs or cap_wcs), `.param vdd iload=20u cload=10p`, the extracted `oscillator` and `clock_driver` that `signoff run signoff/dickson_pump.toml` left for the same corner, the generated cells/stage1.spice, stage2.spice, cap_stage.spice, cap_output.spice and dickson_pump.spice, and then the rest of benches/load.sp. The bench is not in signoff yet, so these figures are not signed off.
 
 | corner | vout_v | ripple_mv | efficiency_pct | pin_uw | freq_mhz |
