@@ -17,6 +17,11 @@ CGATE2 g2 0 0.2p
 set num_threads=1
 tran 50p 1.6u 0 50p
 wrdata clock_waves.txt v(ck1) v(ck2) v(g1) v(g2) v(en)
+wrdata clock_supply.txt i(vdd)
+
+* PLATE LOADS, FOR THE CLOCK CELLS' OWN POWER
+let plate_load_pf = 1e12 * (@cplate1[capacitance] + @cwire1[capacitance] + @cplate2[capacitance] + @cwire2[capacitance])
+echo "plate_load_pf = $&plate_load_pf"
 
 * POWER OVER TEN WHOLE PERIODS
 meas tran supply find v(vdd) at=1n

@@ -11,6 +11,8 @@ from pumpgen import clock_figures  # noqa: E402
 from pumpgen.power import PowerError  # noqa: E402
 
 WAVES = "clock_waves.txt"
+SUPPLY = "clock_supply.txt"
+LOG = "run.log"
 
 
 def main():
@@ -29,7 +31,10 @@ def main():
 
     # Every figure is measured before any is printed, so a failure leaves no partial set
     try:
-        figures = clock_figures.measure(clock_figures.read(Path(folder) / WAVES), vdd)
+        folder = Path(folder)
+        figures = clock_figures.measure(clock_figures.read(folder / WAVES), vdd,
+                                        supply=clock_figures.read_supply(folder / SUPPLY),
+                                        plate_load=clock_figures.plate_load(folder / LOG))
     except PowerError as error:
         sys.exit(f"clock_figures: {error}")
     for name, value in figures.items():

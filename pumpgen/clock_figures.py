@@ -1,3 +1,7 @@
+import math
+import re
+from pathlib import Path
+
 import numpy as np
 
 from pumpgen import power
@@ -14,6 +18,10 @@ class ClockError(power.PowerError):
 
 def read(path):
     return power.read_printed(path, NAMES)
+
+
+def read_supply(path):
+    return power.read_printed(path, ("ivdd",))
 
 
 # CROSSINGS
@@ -69,7 +77,9 @@ class Trace:
 
 
 # FIGURES
-def measure(waves, vdd, skip=SKIP):
+def measure(waves, vdd, skip=SKIP, supply=None, plate_load=None):
+    """Clock figures; with the VDD current (supply, time and ivdd) and the plates' load capacitance in farads,
+    also the VDD power over the same whole periods and the clock cells' own part of it."""
     waves = _check(waves, vdd)
     ck1, ck2, g1, g2, en = (Trace(name, waves["time"], waves[name], vdd) for name in NAMES)
 
@@ -136,10 +146,51 @@ def measure(waves, vdd, skip=SKIP):
         "edge_max_ns": edge_max * 1e9,
         "t_start_ns": (first - enable) * 1e9,
     }
+    if supply is not None or plate_load is not None:
+        pvdd = supply_power(supply, vdd, start, stop)
+        figures["pvdd_window_uw"] = pvdd * 1e6
+        figures["own_uw"] = own_power(pvdd, plate_load, vdd, periods / (stop - start)) * 1e6
     bad = [name for name, value in figures.items() if not np.isfinite(value)]
     if bad:
         raise ClockError(f"figures {', '.join(bad)} are not finite")
     return figures
+
+
+def supply_power(supply, vdd, start, stop):
+    """Mean power that VDD delivers from start to stop; ngspice's i(vdd) is negative when it does."""
+    if supply is None or "time" not in supply or "ivdd" not in supply:
+        raise ClockError("no VDD current to integrate")
+    try:
+        return -vdd * power.average(supply["time"], supply["ivdd"], start, stop)
+    except power.PowerError as error:
+        raise ClockError(f"VDD current: {error}") from None
+
+
+def own_power(pvdd, plate_load, vdd, freq):
+    """VDD power less the energy that the plate loads take, plate_load * vdd^2 for each pulse of each plate."""
+    if plate_load is None or not np.isfinite(plate_load) or plate_load <= 0:
+        raise ClockError(f"the plate load must be a positive capacitance, not {plate_load}")
+    return pvdd - plate_load * vdd ** 2 * freq
+
+
+def plate_load(path):
+    """Sum of both plates' load capacitance in farads, from the 'plate_load_pf = ' line that the bench prints."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ClockError(f"{path}: can't read the bench's log ({error})") from None
+    found = [line for line in lines if line.startswith("plate_load_pf")]
+    if len(found) != 1:
+        raise ClockError(f"{path}: {len(found)} plate_load_pf lines, one is needed")
+    match = re.fullmatch(r"plate_load_pf = (\S+)", found[0].strip())
+    try:
+        value = float(match.group(1)) if match else math.nan
+    except ValueError:
+        value = math.nan
+    if not np.isfinite(value) or value <= 0:
+        raise ClockError(f"{path}: not a plate load: {found[0].strip()!r}")
+    return value * 1e-12
 
 
 def _completes(trace, middle):

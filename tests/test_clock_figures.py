@@ -15,9 +15,11 @@ CASES = Path(__file__).parent / "cases" / "clock"
 VDD = 1.2
 FIGURES = ["freq_mhz", "period_ns", "dead_min_ns", "dead_max_pct", "nest_min_ns", "nest_on_min_ns",
            "nest_off_min_ns", "edge_max_ns", "t_start_ns"]
+OWN_FIGURES = ["pvdd_window_uw", "own_uw"]
 SHAPE = {"dead12": 2.0, "dead21": 2.0, "on1": 1.0, "off1": 0.7, "on2": 1.0, "off2": 0.7,
          "ck1_rise": 1.0, "ck1_fall": 1.0, "ck2_rise": 1.0, "ck2_fall": 1.0, "ck1_swing": 1.0}
 FIRST, LAST = 4, 10  # first and last whole period in the window of a 12-period clock
+PLATE_PF = 16.1  # both plates of the bench, 8 pF and 0.05 pF of wiring each
 
 
 # WAVEFORMS
@@ -74,6 +76,21 @@ def wrdata(path, waves):
 
 def figures(**changes):
     return clock_figures.measure(clock(**changes), VDD)
+
+
+def supply(waves, mean=500e-6, swing=0.0, period=50.0):
+    """VDD current as ngspice signs it, negative while VDD delivers: a mean and a sin^2 part in step with the clock."""
+    time = waves["time"]
+    part = np.sin(np.pi * time / (period * 1e-9)) ** 2
+    return {"time": time, "ivdd": -(mean - swing / 2 + swing * part)}
+
+
+def write_run(folder, waves, current=None, plate_pf=PLATE_PF):
+    """The files the clock bench leaves beside its waveforms: VDD current and the log with the plate load."""
+    current = supply(waves) if current is None else current
+    np.savetxt(folder / "clock_supply.txt", np.column_stack([current["time"], current["ivdd"]]), fmt="%.8e",
+               delimiter="  ")
+    (folder / "run.log").write_text(f"Circuit: clock\nplate_load_pf = {plate_pf}\npvdd_uw = 1\n")
 
 
 # HAND VALUES
@@ -274,15 +291,17 @@ def post(folder, **environment):
 
 
 def test_post_prints_figures(tmp_path):
-    wrdata(tmp_path / "clock_waves.txt", clock(period=40, dead21=1.5, ck1_fall=1.25, on2=0.6))
+    waves = clock(period=40, dead21=1.5, ck1_fall=1.25, on2=0.6)
+    wrdata(tmp_path / "clock_waves.txt", waves)
+    write_run(tmp_path, waves, supply(waves, period=40))
     run = post(tmp_path)
     assert run.returncode == 0, run.stderr
     lines = run.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == FIGURES
+    assert [line.split(" = ")[0] for line in lines] == FIGURES + OWN_FIGURES
     found = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
     expected = {"freq_mhz": 25.0, "period_ns": 40.0, "dead_min_ns": 1.5, "dead_max_pct": 5.0,
                 "nest_min_ns": 0.6, "nest_on_min_ns": 0.6, "nest_off_min_ns": 0.7, "edge_max_ns": 1.0,
-                "t_start_ns": 20.8}
+                "t_start_ns": 20.8, "pvdd_window_uw": 600.0, "own_uw": 600.0 - 16.1e-12 * 1.44 * 25e6 * 1e6}
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=1e-5, abs=1e-5), name
 
@@ -308,7 +327,9 @@ def test_post_missing_file(tmp_path):
 @pytest.mark.parametrize("changes, message", [({"periods": 9}, "4 whole periods"),
                                                ({"ck1_swing": once("ck1_swing", 0.85, 6)}, "doesn't swing")])
 def test_post_cant_measure(tmp_path, changes, message):
-    wrdata(tmp_path / "clock_waves.txt", clock(**changes))
+    waves = clock(**changes)
+    wrdata(tmp_path / "clock_waves.txt", waves)
+    write_run(tmp_path, waves)
     failed(post(tmp_path), message)
 
 
@@ -316,6 +337,7 @@ def test_post_never_crosses(tmp_path):
     waves = clock()
     waves["ck2"] = np.zeros_like(waves["ck2"])
     wrdata(tmp_path / "clock_waves.txt", waves)
+    write_run(tmp_path, waves)
     failed(post(tmp_path), "CK2 has 0 rising edges")
 
 
@@ -327,8 +349,93 @@ def test_post_never_crosses(tmp_path):
     ({"SIGNOFF_DIR": None}, "SIGNOFF_DIR is not set"),
 ])
 def test_post_environment(tmp_path, environment, message):
-    wrdata(tmp_path / "clock_waves.txt", clock())
+    waves = clock()
+    wrdata(tmp_path / "clock_waves.txt", waves)
+    write_run(tmp_path, waves)
     failed(post(tmp_path, **environment), message)
+
+
+# OWN POWER
+def test_own_power_by_hand():
+    # 500 uA at 1.2 V is 600 uW; the plates take 16.1 pF * 1.44 V^2 * 20 MHz = 463.68 uW of it
+    waves = clock()
+    found = clock_figures.measure(waves, VDD, supply=supply(waves, swing=300e-6), plate_load=PLATE_PF * 1e-12)
+    # The trapezoids over the bench's 3.3 ns samples of a 50 ns sin^2 leave a few nW
+    assert found["pvdd_window_uw"] == pytest.approx(600.0, abs=0.01)
+    assert found["own_uw"] == pytest.approx(600.0 - 463.68, abs=0.01)
+
+
+def test_own_power_takes_whole_periods():
+    # A current that swings with the clock averages to its mean only over whole periods
+    waves = clock()
+    steady = clock_figures.measure(waves, VDD, supply=supply(waves), plate_load=PLATE_PF * 1e-12)
+    swinging = clock_figures.measure(waves, VDD, supply=supply(waves, swing=400e-6), plate_load=PLATE_PF * 1e-12)
+    assert swinging["own_uw"] == pytest.approx(steady["own_uw"], abs=0.01)
+
+
+@pytest.mark.parametrize("limit", [30.0, 20.0, 10.0])
+@pytest.mark.parametrize("step", [-0.01, 0.01], ids=["inside", "past"])
+def test_own_power_beside_a_limit(limit, step):
+    waves = clock()
+    mean = (limit + step + 463.68) * 1e-6 / VDD
+    found = clock_figures.measure(waves, VDD, supply=supply(waves, mean=mean), plate_load=PLATE_PF * 1e-12)
+    assert found["own_uw"] == pytest.approx(limit + step, abs=1e-4)
+    assert (found["own_uw"] > limit) == (step > 0)
+
+
+@pytest.mark.parametrize("current, load, message", [
+    (None, PLATE_PF * 1e-12, "no VDD current"),
+    ("short", PLATE_PF * 1e-12, "VDD current: window"),
+    ("nan", PLATE_PF * 1e-12, "VDD current: a waveform holds NaN"),
+    ("good", None, "plate load must be a positive capacitance"),
+    ("good", 0.0, "plate load must be a positive capacitance"),
+    ("good", float("nan"), "plate load must be a positive capacitance"),
+])
+def test_own_power_bad_input(current, load, message):
+    waves = clock()
+    found = supply(waves)
+    if current == "short":
+        keep = found["time"] < 300e-9
+        found = {name: vector[keep] for name, vector in found.items()}
+    elif current == "nan":
+        found["ivdd"][100] = np.nan
+    with pytest.raises(ClockError, match=message):
+        clock_figures.measure(waves, VDD, supply=None if current is None else found, plate_load=load)
+
+
+@pytest.mark.parametrize("log, message", [
+    (None, "can't read the bench's log"),
+    ("pvdd_uw = 491\n", "0 plate_load_pf lines"),
+    ("plate_load_pf = 16.1\nplate_load_pf = 16.1\n", "2 plate_load_pf lines"),
+    ("plate_load_pf = sixteen\n", "not a plate load"),
+    ("plate_load_pf = 16.1 pF\n", "not a plate load"),
+    ("plate_load_pf = -16.1\n", "not a plate load"),
+])
+def test_post_plate_load(tmp_path, log, message):
+    waves = clock()
+    wrdata(tmp_path / "clock_waves.txt", waves)
+    write_run(tmp_path, waves)
+    if log is None:
+        (tmp_path / "run.log").unlink()
+    else:
+        (tmp_path / "run.log").write_text(log)
+    failed(post(tmp_path), message)
+
+
+def test_post_missing_supply(tmp_path):
+    waves = clock()
+    wrdata(tmp_path / "clock_waves.txt", waves)
+    write_run(tmp_path, waves)
+    (tmp_path / "clock_supply.txt").unlink()
+    failed(post(tmp_path), "can't read wrdata file")
+
+
+def test_post_garbled_supply(tmp_path):
+    waves = clock()
+    wrdata(tmp_path / "clock_waves.txt", waves)
+    write_run(tmp_path, waves)
+    shutil.copy(CASES / "garbled_waves.txt", tmp_path / "clock_supply.txt")
+    failed(post(tmp_path), "garbled wrdata file")
 
 
 # RUN ENDING INSIDE AN EDGE
