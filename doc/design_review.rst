@@ -210,7 +210,7 @@ Second review
      - The plan's CI estimate counted 44 load runs.
      - medium
      - Mismatch runs at the typical corner only, 14 load runs in all.
-     - CI time in runs/2026-12-24-pump-core.md
+     - CI on 2 cores took 1154 s, of which signoff 1011 s (runs/2026-12-24-pump-core.md)
    * - DR22
      - The start-state check would fail the ss_cold start-up bench on every run.
      - low

@@ -51,4 +51,4 @@ One load run at tt on the schematic takes 55.9 s alone (run D), under the 60 s t
 
 ## CI on 2 cores
 
-Filled in from the clean-clone run of `bash .ci/run` named there.
+A clean clone of commit f544d83, with a copy of the shared folder beside it, ran `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` and printed CI PASS in 1154 s: 138 s for `make test` (992 passed, 4 strict xfails, all listed in signoff/pending), 4 s for the build, 1 s for `make rules` and 1011 s for `signoff run signoff/dickson_pump.toml`, which ended SIGNOFF OPEN. The two design helpers' runs shared the other six cores. Its faults check caught the planted guard-ring fault in 13 s.
