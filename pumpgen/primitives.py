@@ -245,6 +245,7 @@ def cap_array(sizing):
 
 # ROW CELL
 OXIDE_GAP = 3  # tracks between the rings of a thin-oxide section and a thick-oxide one
+SHARED_GAP = 3  # tracks from the end of one bus to the next on a shared track
 WELL_CLEARANCE = 1200  # nm from NMOS Activ to the NWell above: NBL.d less the 1 um that nBuLay grows inside
 
 
@@ -288,29 +289,42 @@ def row(sizing):
     outer = SUBSTRATE_RING - 1
 
     # 1. PLANS AND SECTIONS
-    sections = {"thin": [], "thick": []}
+    # A sizing file may list more sections, left to right, and name one on each device
+    order = sizing.get("sections", ["thin", "thick"])
+    sections, oxides = {key: [] for key in order}, {}
     for device, size in sizing["devices"].items():
         plan = devices.mos_plan(size["kind"], size["w"], size["l"], size["nf"], rated=size.get("rated", False), d=d)
         oxide = "thick" if size["kind"] in devices.MOS_KINDS else "thin"
-        sections[oxide].append(Placed(device, plan, 0, dict(zip("DGSB", size["nets"]))))
-    used = [oxide for oxide in ("thin", "thick") if sections[oxide]]
+        key = size.get("section", oxide)
+        if key not in sections:
+            raise RuleError(f"{name}: device {device} names section {key}, which the sections list lacks")
+        if oxides.setdefault(key, oxide) != oxide:
+            raise RuleError(f"{name}: section {key} mixes thin-oxide and thick-oxide devices")
+        sections[key].append(Placed(device, plan, 0, dict(zip("DGSB", size["nets"]))))
+    used = [key for key in order if sections[key]]
     wells = {}
-    for oxide in used:
-        bodies = {placed.nets["B"] for placed in sections[oxide] if placed.plan.kind.endswith("pmos")}
+    for key in used:
+        bodies = {placed.nets["B"] for placed in sections[key] if placed.plan.kind.endswith("pmos")}
         if len(bodies) > 1:
-            raise RuleError(f"{name}: the {oxide}-oxide PMOS share one NWell, so one body net, not {sorted(bodies)}")
+            raise RuleError(f"{name}: the PMOS of section {key} share one NWell, so one body net, not {sorted(bodies)}")
         if bodies:
-            wells[oxide] = bodies.pop()
-    if "VSS" not in {net for oxide in used for placed in sections[oxide] for net in placed.nets.values()}:
+            wells[key] = bodies.pop()
+    if "VSS" not in {net for key in used for placed in sections[key] for net in placed.nets.values()}:
         raise RuleError(f"{name}: a row cell has a VSS net for its substrate rings")
     nets = row_nets(sizing)
-    everything = [placed for oxide in used for placed in sections[oxide]]
+    tracks = [[net] for net in nets]
+    if "buses" in sizing:
+        # An explicit bus order, bottom up; nets listed together share a track and must not overlap
+        tracks = [list(entry) if isinstance(entry, list) else [entry] for entry in sizing["buses"]]
+        if sorted(net for track in tracks for net in track) != sorted(nets):
+            raise RuleError(f"{name}: the buses list must hold every net once, {sorted(nets)}")
+    everything = [placed for key in used for placed in sections[key]]
     nmos_height = max([placed.plan.height_tracks for placed in everything if placed.plan.kind.endswith("nmos")] or [0])
     pmos_height = max([placed.plan.height_tracks for placed in everything if placed.plan.kind.endswith("pmos")] or [0])
     first_bus = nmos_height + 1
-    buses = {net: first_bus + n for n, net in enumerate(nets)}
+    buses = {net: first_bus + n for n, track in enumerate(tracks) for net in track}
     clearance = -(-(WELL_CLEARANCE + edge) // PITCH)
-    pmos_bottom = max(first_bus + len(nets) + 1, nmos_height + clearance)
+    pmos_bottom = max(first_bus + len(tracks) + 1, nmos_height + clearance)
     top = pmos_bottom + pmos_height + outer
 
     def pins(placed):
@@ -324,11 +338,11 @@ def row(sizing):
 
     # 2. PLACEMENT
     drops, column, spans = [], 0, {}
-    for oxide in used:
+    for index, key in enumerate(used):
         start = column + outer
         cursor = {"pmos": start, "nmos": start}
         anchor = start
-        for placed in sections[oxide]:
+        for placed in sections[key]:
             side = placed.plan.kind[-4:]
             placed.column = max(cursor[side], anchor)
             while True:
@@ -340,12 +354,13 @@ def row(sizing):
             drops += [Drop(*entry) for entry in planned]
             anchor = placed.column
             cursor[side] = placed.column + placed.plan.width_tracks
-        pmos_end = max([placed.column + placed.plan.width_tracks for placed in sections[oxide]
+        pmos_end = max([placed.column + placed.plan.width_tracks for placed in sections[key]
                         if placed.plan.kind.endswith("pmos")] or [start])
-        nmos_end = max([placed.column + placed.plan.width_tracks for placed in sections[oxide]
+        nmos_end = max([placed.column + placed.plan.width_tracks for placed in sections[key]
                         if placed.plan.kind.endswith("nmos")] or [start])
-        spans[oxide] = (start, pmos_end, max(pmos_end + outer, nmos_end))
-        column = spans[oxide][2] + 1 + (OXIDE_GAP if oxide == "thin" else 0)
+        spans[key] = (start, pmos_end, max(pmos_end + outer, nmos_end))
+        following = used[index + 1] if index + 1 < len(used) else None
+        column = spans[key][2] + 1 + (OXIDE_GAP if following and oxides[following] != oxides[key] else 0)
     for placed in everything:
         params = {"w": placed.plan.w, "l": placed.plan.l, "nf": placed.plan.nf, "rated": False, "rules": rules}
         instance = templates[placed.plan.kind].generate(name=placed.name, params=params,
@@ -354,27 +369,35 @@ def row(sizing):
         design.place(inst=instance, grid=placement, mn=[placed.column, y])
 
     # 3. RINGS, WELLS AND OXIDE
-    for oxide in used:
-        start, pmos_end, end = spans[oxide]
-        if oxide in wells:
+    for key in used:
+        start, pmos_end, end = spans[key]
+        if key in wells:
             design.place(inst=guard_ring_template("ntap").generate(
-                name=f"ring_well_{oxide}", params={"columns": pmos_end - start, "rows": pmos_height, "rules": rules}),
+                name=f"ring_well_{key}", params={"columns": pmos_end - start, "rows": pmos_height, "rules": rules}),
                 grid=placement, mn=[start, pmos_bottom])
             design.append(rect("NWell", start * PITCH - edge, pmos_bottom * PITCH - edge, pmos_end * PITCH + edge,
                                (pmos_bottom + pmos_height) * PITCH + edge))
             tech.need((pmos_bottom - nmos_height) * PITCH - edge, "NBL.d", "NWell clearance over the NMOS row",
                       minimum=WELL_CLEARANCE)
         design.place(inst=guard_ring_template("ptap").generate(
-            name=f"ring_{oxide}", params={"columns": end - start + outer, "rows": top, "rules": rules}),
+            name=f"ring_{key}", params={"columns": end - start + outer, "rows": top, "rules": rules}),
             grid=placement, mn=[start - outer, 0])
-    if "thick" in used:
-        start, _, end = spans["thick"]
-        oxide = d["Cnt.a"] // 2 + d["Cnt.c"] + d["TGO.a"]
+    ring = d["Cnt.a"] // 2 + d["Cnt.c"]
+    for index, key in enumerate(used):
+        if oxides[key] != "thick":
+            continue
+        start, _, end = spans[key]
+        oxide = ring + d["TGO.a"]
         left, right = (start - outer - 1) * PITCH + PITCH // 2, end * PITCH + PITCH // 2
         design.append(rect("ThickGateOx", left - oxide, -PITCH // 2 - oxide, right + oxide,
                            top * PITCH + PITCH // 2 + oxide))
-        if "thin" in used:
-            space = left - oxide - (spans["thin"][2] * PITCH + PITCH // 2) - d["Cnt.a"] // 2 - d["Cnt.c"]
+        for neighbour in used[max(index - 1, 0):index + 2]:
+            if oxides[neighbour] != "thin":
+                continue
+            if spans[neighbour][0] < start:
+                space = left - oxide - (spans[neighbour][2] * PITCH + PITCH // 2) - ring
+            else:
+                space = (spans[neighbour][0] - outer - 1) * PITCH + PITCH // 2 - ring - right - oxide
             tech.need(space, "TGO.b", "ThickGateOx space to the thin-oxide ring", minimum=tech.rule("TGO.b"))
 
     # 4. DROPS TO THE BUSES
@@ -388,8 +411,8 @@ def row(sizing):
             reach[net].append(x)
 
     # 5. TIES TO THE BUSES
-    for oxide, net in wells.items():
-        x, y = spans[oxide][0] - 1, pmos_bottom - 1
+    for key, net in wells.items():
+        x, y = spans[key][0] - 1, pmos_bottom - 1
         design.append(m1m2.via(mn=[x, y]))
         design.append(m3m2.via(mn=[x, y]))
         half, reach_cut = tech.metal_width("Metal2") // 2, d["V1.a"] // 2 + d["V1.c1"]
@@ -404,5 +427,10 @@ def row(sizing):
     reach["VSS"].append(x)
 
     # 6. BUSES AND PORTS
+    for track in tracks:
+        extents = sorted((min(reach[net]), max(max(reach[net]), min(reach[net]) + 1), net) for net in track if reach[net])
+        for (_, high, net), (low, _, other) in zip(extents, extents[1:]):
+            if low - high < SHARED_GAP:
+                raise RuleError(f"{name}: {net} and {other} share a bus track but come within {low - high} tracks")
     draw_buses(design, m3m2, buses, reach, sizing["ports"], name)
     return design

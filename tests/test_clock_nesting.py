@@ -56,11 +56,11 @@ def no_nesting(found):
 
 def test_rewire_refuses_a_stale_case():
     found = sizing.read(ROOT / "design" / "clock_driver.yaml")
-    with pytest.raises(RewireError, match="has no device gate3_s_p"):
-        rewire(found, {"gate3_s_p": {"G": "X1"}}, {"gate3_s_p": {"G": "S1"}})
-    with pytest.raises(RewireError, match="gate1_s_p.G is on S1, not on S2"):
-        rewire(found, {"gate1_s_p": {"G": "X1"}}, {"gate1_s_p": {"G": "S2"}})
-    assert found["devices"]["gate1_s_p"]["nets"][1] == "S1"
+    with pytest.raises(RewireError, match="has no device gate3_sense_p"):
+        rewire(found, {"gate3_sense_p": {"G": "VSS"}}, {"gate3_sense_p": {"G": "SB1"}})
+    with pytest.raises(RewireError, match="gate1_sense_p.G is on SB1, not on SB2"):
+        rewire(found, {"gate1_sense_p": {"G": "VSS"}}, {"gate1_sense_p": {"G": "SB2"}})
+    assert found["devices"]["gate1_sense_p"]["nets"][1] == "SB1"
 
 
 # BENCH
@@ -117,10 +117,6 @@ def show(name, found):
 
 
 # NESTING
-@pytest.mark.xfail(strict=True, reason="the schematic has no wiring capacitance, so its oscillator runs near 29 MHz "
-                                       "and the on margin is 0.36 ns at tt; the driver is sized for the extracted "
-                                       "layout, where signoff's gate_nesting row gives 0.95 ns at its worst corner, "
-                                       "ff_hot; 0.64 ns is the fast cold check point of signoff sim")
 def test_drawn_design_nests(figures):
     show("drawn", figures["drawn"])
     assert figures["drawn"]["nest_min_ns"] >= NEST_MIN_NS

@@ -10,6 +10,31 @@ The pump's clock is two cells: `oscillator`, an enable-gated ring, and `clock_dr
 
 ## Clock driver
 
+The driver was redesigned for the clock cells' own power budget. Every sg13_lv device sits on VDDL behind one sg13_hv_pmos header of 176 um in two halves, and the thin-oxide NWell is tied to VDDL, so nothing thin leaks with EN low.
+
+- Each side has a latch A whose pull-up holds off until the other plate is low, through a long sg13_lv PMOS gated by that plate. That PMOS sets the dead time.
+- The plate stage is an sg13_lv inverter (14 um PMOS, 8 um NMOS) with its PMOS and NMOS gates driven apart, so the stage draws no crowbar current. A weak sg13_hv pull-up on the NMOS gate delays the plate's fall after its gate phase ends, which is the falling-edge nesting margin.
+- The gate phase rises only once a long sg13_hv sense NMOS sees its plate high, and falls with the clock half. An sg13_lv keeper on each plate raises the sense's trip point at the hot corners.
+- With EN low, sg13_lv hold-downs on ENB keep CK1, CK2, G1 and G2 low.
+
+The driver takes 3023 um2. With it and the old oscillator, `signoff sim signoff/dickson_pump.toml clock clock_off` on the extracted layout on 2026-12-24 (the commit that brings this driver in) gave:
+
+| figure | tt | ss_cold | ss_hot | ff_hot | fast cold | limit |
+|---|---|---|---|---|---|---|
+| frequency (MHz) | 17.41 | 14.49 | 12.27 | 16.20 | 22.70 | 12 to 25 |
+| least plate dead time (ns) | 1.90 | 2.80 | 3.00 | 1.23 | 1.19 | at least 1 |
+| greatest dead time (% of period) | 3.49 | 4.24 | 3.88 | 2.05 | 2.84 | at most 5 at ss_cold and ss_hot |
+| least nesting margin (ns) | 1.32 | 3.20 | 2.15 | 0.62 | 0.74 | at least 0.5 |
+| slowest plate edge, 10 to 90 % (ns) | 6.13 | 10.19 | 9.59 | 4.45 | 3.88 | at most 15 |
+| own power, both cells (uW) | 39.8 | 20.4 | 22.9 | 60.4 | 66.2 | 30 at tt and ff_hot, 20 at the slow corners |
+| VDD current with EN low (nA) | 0.16 | 0.01 | 6.83 | 29.2 | | at most 50 |
+
+The own power is the clock bench's VDD power less (C1 + C2)*Vdd^2*f, the energy that its two 8.05 pF plate loads take, over the same whole periods. The old oscillator draws about 18 uW of it at tt and 35 uW at ff_hot (a scratch bench with the oscillator alone), so the driver takes about 21 uW at tt and 25 uW at ff_hot. The oscillator's redesign is still open. At tt the figure was checked by hand once: 493.26 uW over the window less 16.1 pF * 1.44 V^2 * 17.357 MHz = 402.40 uW gives 90.86 uW with the first driver, as the post script printed.
+
+The sections below describe the first driver and its results, which this one replaces.
+
+## First clock driver
+
 - An input inverter and a cross-coupled NOR latch make the non-overlap. Each side has a delay chain A, D (L = 6 um), tap X, E (L = 2.5 um), tap XD, and XD feeds the other NOR.
 - The plate phase is OR(X, XD) gated with EN, made by an sg13_hv OAI gate and a final sg13_hv inverter of 100 um each side. It rises with X and falls with XD.
 - The gate phase is AND(X, S, EN), where S is the plate itself sensed by an sg13_hv inverter with a raised threshold. A gate phase therefore rises only once its plate is high, at every corner, and falls with X, one E delay before the plate falls.
