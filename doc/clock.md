@@ -29,7 +29,7 @@ The driver takes 3023 um2. With it and the old oscillator, `signoff sim signoff/
 | own power, both cells (uW) | 39.8 | 20.4 | 22.9 | 60.4 | 66.2 | 30 at tt and ff_hot, 20 at the slow corners |
 | VDD current with EN low (nA) | 0.16 | 0.01 | 6.83 | 29.2 | | at most 50 |
 
-The own power is the clock bench's VDD power less (C1 + C2)*Vdd^2*f, the energy that its two 8.05 pF plate loads take, over the same whole periods. The old oscillator draws about 18 uW of it at tt and 35 uW at ff_hot (a scratch bench with the oscillator alone), so the driver takes about 21 uW at tt and 25 uW at ff_hot. The oscillator's redesign is still open. At tt the figure was checked by hand once: 493.26 uW over the window less 16.1 pF * 1.44 V^2 * 17.357 MHz = 402.40 uW gives 90.86 uW with the first driver, as the post script printed.
+The own power is the clock bench's VDD power less (C1 + C2)*Vdd^2*f, the energy that its two 8.05 pF plate loads take, over the same whole periods. The old oscillator draws about 18 uW of it at tt and 35 uW at ff_hot (a scratch bench with the oscillator alone), so the driver takes about 21 uW at tt and 25 uW at ff_hot. The oscillator's redesign is still open. With the first driver at tt, the same run printed 493.26 uW over the window and 17.357 MHz, and 493.26 uW less 16.1 pF * 1.44 V^2 * 17.357 MHz = 402.40 uW is 90.86 uW, the own power that the post script printed.
 
 The sections below describe the first driver and its results, which this one replaces.
 
