@@ -93,6 +93,49 @@ def test_row_needs_vss():
         primitives.row(found)
 
 
+def toy_with(tmp_path, head="", devices=None):
+    text = (CASES / "toy.yaml").read_text().replace("devices:\n", head + "devices:\n")
+    for old, replacement in (devices or {}).items():
+        text = text.replace(old, replacement)
+    (tmp_path / "toy.yaml").write_text(text)
+    return sizing.read(tmp_path / "toy.yaml")
+
+
+def test_sections_follow_their_list(tmp_path):
+    found = toy_with(tmp_path, "sections: [thick, thin]\n")
+    layout = layout_of(found)
+    oxide = region(layout, "ThickGateOx").bbox()
+    thin = (region(layout, "Activ") - region(layout, "ThickGateOx")).bbox()
+    assert oxide.right < thin.left
+    space = region(layout, "ThickGateOx").separation_check(region(layout, "Activ") - region(layout, "ThickGateOx"),
+                                                          tech.rule("TGO.b") - GRID)
+    assert space.count() == 0
+
+
+def test_device_names_a_listed_section(tmp_path):
+    found = toy_with(tmp_path, devices={"nf: 3}": "nf: 3, section: left}"})
+    with pytest.raises(RuleError, match="section left"):
+        primitives.row(found)
+
+
+def test_buses_list_holds_every_net(tmp_path):
+    found = toy_with(tmp_path, "buses: [VSS, VDD, EN, A, Y, VDDL]\n")
+    with pytest.raises(RuleError, match="every net once"):
+        primitives.row(found)
+
+
+def test_shared_bus_track_refuses_overlap(tmp_path):
+    found = toy_with(tmp_path, "buses: [VSS, VDD, EN, [A, Y], VDDL, ENB]\n")
+    with pytest.raises(RuleError, match="share a bus track"):
+        primitives.row(found)
+
+
+def test_shared_bus_track_saves_height(tmp_path):
+    alone = layout_of(toy_with(tmp_path, "buses: [VSS, VDD, EN, A, Y, VDDL, ENB]\n"))
+    shared = layout_of(toy_with(tmp_path, "buses: [VSS, VDD, [EN, A], VDDL, ENB, Y]\n"))
+    assert shared.top_cell().dbbox().height() < alone.top_cell().dbbox().height()
+
+
 def test_row_refuses_short_hv_gate_when_rated(tmp_path):
     text = (CASES / "toy.yaml").read_text().replace("l: 0.45, nf: 1}", "l: 0.45, nf: 1, rated: true}")
     (tmp_path / "toy.yaml").write_text(text)
