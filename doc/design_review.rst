@@ -164,10 +164,14 @@ Second review
      - Cascode sg13_hv_nmos with its gate at VDD in stage2, which is a cell of its own.
      - signoff row device_stress (3.07 V at ff_hot)
    * - DR14
-     - The clock cells draw 71 uW at tt and 111 uW at ff_hot of their own and take 13370 um2.
+     - The plan gave the clock cells 19 uW at tt. They drew 71 uW at tt and 111 uW at ff_hot of their own and took
+       13370 um2.
      - high
-     - Their redesign inside budgets of their own.
-     - open: issue 12. The efficiency rows are listed in signoff/pending with their best figures
+     - A new clock driver (sg13_lv plate stages behind one sg13_hv header, plate-gated latches, sensed gate phases)
+       and a new oscillator (five starved stages on a beta multiplier), 5021 um2 together.
+     - signoff rows clock_own_power, clock_own_power_slow, clock_own_power_goal, oscillator_area and
+       clock_driver_area: 28.9 uW at tt and 16.0 to 17.2 uW at the slow corners are met; 42.1 uW at ff_hot and the
+       oscillator's 1998 um2 are listed in signoff/pending (runs/2026-12-24-clock-budget.md)
    * - DR15
      - The output switch sent back 19 % of the load charge at tt.
      - medium
@@ -193,9 +197,9 @@ Second review
      - high
      - PU2 is reset to N2 while the switch conducts and drops by about 0.9 VDD with G1, so its drive is referenced to
        N2 and stays within 3.3 V of every terminal.
-     - signoff row switch_turn_off. At ss_cold with the extracted clock cells the switch is off 0.7 ns after its
-       1.66 ns nesting margin, with no charge sent back to speak of; the redesigned driver needs a longer margin
-       there (issue 12)
+     - signoff row switch_turn_off, missed and listed: with the new clock cells on the block's schematic the stage2
+       and output switches are off 0.30 to 1.14 ns after their plate starts to fall, and send back at most 3.5 % of
+       the load charge (row reverse_charge, met)
    * - DR19
      - The output pull-up on a VDD-based copy held the switch half on at tt.
      - high
@@ -205,7 +209,7 @@ Second review
      - A 30 uW clock limit at every corner leaves the slow corners under 50 %.
      - medium
      - Clock rows at 20 uW at the slow corners and 30 uW at tt and ff_hot.
-     - open: issue 12
+     - signoff rows clock_own_power and clock_own_power_slow, as DR14
    * - DR21
      - The plan's CI estimate counted 44 load runs.
      - medium
@@ -233,8 +237,8 @@ Review of the pump core
      - The pump did not start at ss_cold; the switch turn-off waited for the plate.
      - high
      - As DR12 and DR18.
-     - signoff rows startup, switch_turn_off and reverse_charge. The clock driver's schematic gives no whole period at
-       ss_cold, so these rows give no value there on the block's schematic and are listed (issue 12)
+     - signoff rows startup, switch_turn_off and reverse_charge. With the new clock cells the block's schematic gives
+       every figure at ss_cold (start-up 3.38 us); switch_turn_off is listed as DR18
    * - C2
      - Stage2 pull-down stress.
      - high

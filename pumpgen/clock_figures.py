@@ -219,6 +219,8 @@ def _margins(gate, plate, window, stop):
                 raise ClockError(f"{gate.name} rises at {rise * 1e9:.3f} ns and never falls through 10 % of VDD")
             continue
         fall = falls[after]
+        if rise >= stop and rise > pulses[-1, 2]:
+            continue  # past the window, where the run ends before its plate pulse completes
         overlap = np.minimum(fall, pulses[:, 2]) - np.maximum(rise, pulses[:, 1])
         middle, plate_on, plate_off = pulses[np.argmax(overlap)]
         if middle in margins:

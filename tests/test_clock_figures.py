@@ -447,3 +447,15 @@ def test_run_cut_inside_a_rising_edge():
     cut = clock_figures.measure({name: vector[keep] for name, vector in waves.items()}, VDD)
     assert cut["freq_mhz"] == pytest.approx(whole["freq_mhz"], rel=1e-9)
     assert cut["dead_min_ns"] == pytest.approx(whole["dead_min_ns"], abs=1e-6)
+
+
+def test_run_cut_inside_the_last_plate_fall():
+    # The last CK2 pulse loses its fall to the end of the run while its gate pulse is whole; that gate pulse is past
+    # the window and must not be matched to an earlier plate pulse, which would give a margin of minus a period
+    waves = clock()
+    whole = clock_figures.measure(waves, VDD)
+    fall = clock_figures.crossings(waves["time"], waves["g2"], 0.1 * VDD, False)[-1]
+    keep = waves["time"] <= fall + 0.2e-9
+    cut = clock_figures.measure({name: vector[keep] for name, vector in waves.items()}, VDD)
+    assert cut["nest_off_min_ns"] == pytest.approx(whole["nest_off_min_ns"], abs=1e-6)
+    assert cut["nest_off_min_ns"] == pytest.approx(SHAPE["off2"], abs=0.05)

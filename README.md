@@ -40,8 +40,8 @@ rules/own_rules.py measures two of the kit's rules as SG13G2 Layout Rules states
 | output_stage | design/output_stage.yaml | the output switch onto VOUT, as stage2 without the cascode |
 | cap_stage | design/cap_stage.yaml | 2 x 2 array of 36.5 um cap_cmim units (about 8 pF), bottom plate BOT on Metal5, top plate TOP on TopMetal1 |
 | cap_output | design/cap_output.yaml | 3 x 2 array of the same units (about 12 pF) for VOUT |
-| oscillator | design/oscillator.yaml | enable-gated, current-starved sg13_lv ring with a NAND for EN, behind an sg13_hv_pmos header |
-| clock_driver | design/clock_driver.yaml | non-overlap latch with tapped delay chains, sg13_hv plate drivers CK1 and CK2, gate phases G1 and G2 nested inside them, hold-downs for EN low |
+| oscillator | design/oscillator.yaml | five current-starved sg13_lv stages on a beta-multiplier bias, with an sg13_hv sensed output, behind an sg13_hv_pmos header that EN turns on |
+| clock_driver | design/clock_driver.yaml | plate-gated latches, sg13_lv plate stages CK1 and CK2 behind an sg13_hv header, gate phases G1 and G2 sensed inside them, hold-downs for EN low |
 | dickson_pump | design/dickson_pump.yaml | the block: both clock cells, the three stages, the capacitor arrays, the lift and bootstrap capacitors; schematic only until its layout exists |
 
 Every stage has an sg13_hv_pmos switch with a well-switch pair and a pull-up in its own NWell inside an n+ ring, and an sg13_hv_nmos pull-down, all inside a p+ substrate ring. Its ports are IN, OUT, G (the switch gate), PD and PDS (gate and source of the pull-down), PU (the pull-up's gate), CG (the cascode's gate, stage2 only), WELL and VSS. Each pull-up is driven by the gate phase of its own pull-down. In stage1 PU is G2 itself. In stage2 and the output stage PU sits at the stage output while the switch conducts, held there by the lift device, and a lift capacitor drops it by about 0.9 VDD when the gate phase ends. The hold pull-up, gated from IN, keeps the switch off once OUT is above IN even if PU has lost its level.
