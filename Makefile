@@ -15,10 +15,10 @@ venv: .venv/.installed
 
 # LAYOUTS AND SCHEMATICS
 build: venv
-	$(PYTHON) -m pumpgen.build --out build
+	$(PYTHON) -m pumpgen.netlist.build --out build
 
 png: venv
-	$(PYTHON) -m pumpgen.build --out build --png doc
+	$(PYTHON) -m pumpgen.netlist.build --out build --png doc
 
 cells: build
 	cp build/cells/*.spice cells/

@@ -7,8 +7,8 @@ from pathlib import Path
 # signoff runs this with the system python3, outside the venv
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pumpgen import clock_figures  # noqa: E402
-from pumpgen.power import PowerError  # noqa: E402
+from pumpgen.measure import clock as clock_figures  # noqa: E402
+from pumpgen.measure.power import PowerError  # noqa: E402
 
 WAVES = "clock_waves.txt"
 SUPPLY = "clock_supply.txt"

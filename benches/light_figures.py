@@ -5,8 +5,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pumpgen import pump_figures, sizing, stress, tech  # noqa: E402
-from pumpgen.power import PowerError  # noqa: E402
+from pumpgen.layout import technology as tech  # noqa: E402
+from pumpgen.netlist import sizing  # noqa: E402
+from pumpgen.measure import stress  # noqa: E402
+from pumpgen.measure import pump as pump_figures  # noqa: E402
+from pumpgen.measure.power import PowerError  # noqa: E402
 
 FAILURES = (PowerError, sizing.SizingError, tech.TechError, tech.RuleError)
 

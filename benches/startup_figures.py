@@ -6,8 +6,9 @@ from pathlib import Path
 # signoff runs this from the project root with the venv python, which has the sizing reader's laygo2
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pumpgen import pump_figures, stress  # noqa: E402
-from pumpgen.power import PowerError  # noqa: E402
+from pumpgen.measure import stress  # noqa: E402
+from pumpgen.measure import pump as pump_figures  # noqa: E402
+from pumpgen.measure.power import PowerError  # noqa: E402
 
 WAVES = "startup_waves.txt"
 DECK = Path(__file__).resolve().parent / "startup.sp"

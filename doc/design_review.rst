@@ -42,7 +42,7 @@ that covers it. A row marked open names the issue that will cover it. Severity i
        in the switch's well (stage2 is built so), and every device of the stage cells uses the rated lengths (0.6 um
        NMOS, 0.5 um PMOS), which the MOS template enforces.
      - signoff row device_stress on the schematic at every corner, 3.07 V worst at ff_hot. The light bench's post
-       script counts every transistor of the stages and the block (pumpgen.stress.pump_devices) and writes each one's
+       script counts every transistor of the stages and the block (pumpgen.measure.stress.pump_devices) and writes each one's
        figure beside the run. tests/test_stress.py fails the figure when a device's waveform is left out, and counts a
        block-level transistor. The stage2 pull-down is cascoded by an sg13_hv_nmos with its gate at VDD (C2)
    * - DR4
@@ -98,7 +98,7 @@ that covers it. A row marked open names the issue that will cover it. Severity i
      - The technology module reads NBL.c to NBL.f with every other rule from the kit. The kit's deck grows nBuLay as
        NWell sized by -1.495 um and then +0.495 um, so the buried layer lies 1 um inside wells about 3 um wide or more,
        not around them. The stage generator asserts NW.e1, NW.f1 and NBL.f for its rings with that growth.
-     - drc of stage1, stage2 and output_stage in ``signoff run signoff/dickson_pump.toml``. pumpgen.alpha adds the
+     - drc of stage1, stage2 and output_stage in ``signoff run signoff/dickson_pump.toml``. pumpgen.model.alpha adds the
        well junction from the kit's ddnwpsub diode to each node's extracted capacitance (doc/sizing.md). The alpha
        report from the block's own extraction stays open (issue 6).
    * - DR11
@@ -127,7 +127,7 @@ kept here.
      - Covered by
    * - SR1
      - The plan prints ivdd_na with its sign but says not which direction is positive. ngspice gives a supply that
-       delivers power a negative current, so a 5 uA leak from VDD to VSS would read -5000 nA and pass the 100 nA row.
+       delivers power a negative current, so a 5 uA leak from VDD to VSS would read -5000 nA and pass the 100 nA limit.
      - high
      - ivdd_na is the current flowing from the supply into the VDD pin, positive when VDD delivers power, which is the
        ngspice source current with its sign reversed. The rule stands in the pending row of disabled_current until the

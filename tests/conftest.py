@@ -1,6 +1,6 @@
 import pytest
 
-from pumpgen import tech
+from pumpgen.layout import technology as tech
 
 
 @pytest.fixture

@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from pumpgen import alpha, tech
-from pumpgen.alpha import AlphaError, Block, Instance
+from pumpgen.layout import technology as tech
+from pumpgen.model import alpha
+from pumpgen.model.alpha import AlphaError, Block, Instance
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "alpha"

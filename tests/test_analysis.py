@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 import sympy as sp
 
-from pumpgen import analysis
-from pumpgen.analysis import ALPHA, BETA, X
+from pumpgen.model import analysis
+from pumpgen.model.analysis import ALPHA, BETA, X
 
 
 # DIRECT CHARGE CONSERVATION

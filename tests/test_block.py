@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from pumpgen import build, schematic, sizing
+from pumpgen.netlist import build, schematic, sizing
 
 CASES = Path(__file__).parent / "cases" / "block"
 
@@ -31,7 +31,7 @@ def test_block_builds_its_schematic_alone(tmp_path, capsys):
 
 
 def test_block_transistor_keeps_the_rated_length():
-    from pumpgen.tech import RuleError
+    from pumpgen.layout.technology import RuleError
 
     with pytest.raises(RuleError, match="rated"):
         sizing.read(CASES / "short_gate" / "pair.yaml")

@@ -3,8 +3,9 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from pumpgen import build, sizing, tech
-from pumpgen.tech import RuleError
+from pumpgen.layout import technology as tech
+from pumpgen.netlist import build, sizing
+from pumpgen.layout.technology import RuleError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "sizing"

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pumpgen import clock_figures
-from pumpgen.clock_figures import ClockError, NAMES
+from pumpgen.measure import clock as clock_figures
+from pumpgen.measure.clock import ClockError, NAMES
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "clock"

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 import yaml
 
-from pumpgen import clock_figures, schematic, sizing
+from pumpgen.netlist import schematic, sizing
+from pumpgen.measure import clock as clock_figures
 
 ROOT = Path(__file__).parent.parent
 CASE = Path(__file__).parent / "cases" / "clock" / "no_nesting.yaml"

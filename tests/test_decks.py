@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 import yaml
 
-from pumpgen import decks, pump_figures, sizing
+from pumpgen.netlist import sizing
+from pumpgen.netlist import benches as decks
+from pumpgen.measure import pump as pump_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "decks"

@@ -4,8 +4,9 @@ import laygo2.object.physical as lphys
 import numpy as np
 import pytest
 
-from pumpgen import devices, export, tech
-from pumpgen.export import ExportError
+from pumpgen.layout import devices, export
+from pumpgen.layout import technology as tech
+from pumpgen.layout.export import ExportError
 
 
 def boxes(layout, number, datatype):

@@ -2,8 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from pumpgen import analysis, ideal_bench, power
-from pumpgen.ideal_bench import VDD, Point
+from pumpgen.measure import power
+from pumpgen.model import analysis, ideal_bench
+from pumpgen.model.ideal_bench import VDD, Point
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID = ideal_bench.grid()

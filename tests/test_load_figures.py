@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pumpgen import decks, pump_figures
-from pumpgen.pump_figures import PumpError
+from pumpgen.netlist import benches as decks
+from pumpgen.measure import pump as pump_figures
+from pumpgen.measure.pump import PumpError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "pump"

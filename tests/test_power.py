@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pumpgen import power
-from pumpgen.power import PowerError
+from pumpgen.measure import power
+from pumpgen.measure.power import PowerError
 
 CASES = Path(__file__).parent / "cases" / "power"
 CLOCK = 1e-3  # switched-capacitor clock period in s

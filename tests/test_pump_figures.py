@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pumpgen import pump_figures
-from pumpgen.pump_figures import PumpError
+from pumpgen.measure import pump as pump_figures
+from pumpgen.measure.pump import PumpError
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "pump"

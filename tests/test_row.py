@@ -3,15 +3,17 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from pumpgen import build, export, primitives, schematic, sizing, tech
-from pumpgen.tech import RuleError
+from pumpgen.layout import devices, export
+from pumpgen.layout import technology as tech
+from pumpgen.netlist import build, schematic, sizing
+from pumpgen.layout.technology import RuleError
 
 CASES = Path(__file__).parent / "cases" / "row"
 GRID = 5
 
 
 def layout_of(found):
-    return export.to_layout(primitives.row(found), found["cell"])
+    return export.to_layout(build.draw(found), found["cell"])
 
 
 def region(layout, name, purpose="drawing"):
@@ -84,13 +86,13 @@ def test_each_nwell_holds_one_oxide():
 def test_one_body_net_per_well():
     found = sizing.read(CASES / "two_wells" / "toy.yaml")
     with pytest.raises(RuleError, match="one body net"):
-        primitives.row(found)
+        build.draw(found)
 
 
 def test_row_needs_vss():
     found = sizing.read(CASES / "no_vss" / "toy.yaml")
     with pytest.raises(RuleError, match="VSS"):
-        primitives.row(found)
+        build.draw(found)
 
 
 def toy_with(tmp_path, head="", devices=None):
@@ -115,19 +117,19 @@ def test_sections_follow_their_list(tmp_path):
 def test_device_names_a_listed_section(tmp_path):
     found = toy_with(tmp_path, devices={"nf: 3}": "nf: 3, section: left}"})
     with pytest.raises(RuleError, match="section left"):
-        primitives.row(found)
+        build.draw(found)
 
 
 def test_buses_list_holds_every_net(tmp_path):
     found = toy_with(tmp_path, "buses: [VSS, VDD, EN, A, Y, VDDL]\n")
     with pytest.raises(RuleError, match="every net once"):
-        primitives.row(found)
+        build.draw(found)
 
 
 def test_shared_bus_track_refuses_overlap(tmp_path):
     found = toy_with(tmp_path, "buses: [VSS, VDD, EN, [A, Y], VDDL, ENB]\n")
     with pytest.raises(RuleError, match="share a bus track"):
-        primitives.row(found)
+        build.draw(found)
 
 
 def test_shared_bus_track_saves_height(tmp_path):
@@ -140,14 +142,14 @@ def test_row_refuses_short_hv_gate_when_rated(tmp_path):
     text = (CASES / "toy.yaml").read_text().replace("l: 0.45, nf: 1}", "l: 0.45, nf: 1, rated: true}")
     (tmp_path / "toy.yaml").write_text(text)
     with pytest.raises(RuleError, match="rated"):
-        primitives.row(sizing.read(tmp_path / "toy.yaml"))
+        build.draw(sizing.read(tmp_path / "toy.yaml"))
 
 
 def test_row_refuses_lv_gate_under_rule(tmp_path):
     text = (CASES / "toy.yaml").read_text().replace("l: 0.13, nf: 2}\n  inv_p", "l: 0.125, nf: 2}\n  inv_p")
     (tmp_path / "toy.yaml").write_text(text)
     with pytest.raises(RuleError, match="Gat.a"):
-        primitives.row(sizing.read(tmp_path / "toy.yaml"))
+        build.draw(sizing.read(tmp_path / "toy.yaml"))
 
 
 def test_row_builds(tmp_path):
@@ -158,7 +160,7 @@ def test_row_builds(tmp_path):
 @pytest.mark.parametrize("kind, oxide", [("sg13_lv_nmos", False), ("sg13_lv_pmos", False),
                                          ("sg13_hv_nmos", True), ("sg13_hv_pmos", True)])
 def test_device_oxide(kind, oxide):
-    from pumpgen import devices
+    from pumpgen.layout import devices
 
     length = 130 if "lv" in kind else 600
     shapes = devices.mos_shapes(devices.mos_plan(kind, 1000, length, 2, rated=False))
@@ -169,7 +171,7 @@ def test_device_oxide(kind, oxide):
 
 @pytest.mark.parametrize("length, fails", [(125, True), (130, False)])
 def test_lv_gate_length_at_rule(length, fails):
-    from pumpgen import devices
+    from pumpgen.layout import devices
 
     if fails:
         with pytest.raises(RuleError, match="Gat.a"):

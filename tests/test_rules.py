@@ -4,8 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from pumpgen import devices, primitives, sizing, tech
-from pumpgen.tech import PITCH, RuleError
+from pumpgen.layout import devices, rings
+from pumpgen.layout import technology as tech
+from pumpgen.netlist import build, sizing
+from pumpgen.layout.technology import PITCH, RuleError
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = tech.grid_nm()
@@ -145,35 +147,35 @@ def cap_sizing(**changes):
 def test_array_gap():
     gap = tech.rule("MIM.b")
     with pytest.raises(RuleError, match="MIM.b"):
-        primitives.cap_array(cap_sizing(gap=gap - GRID))
-    assert primitives.cap_array(cap_sizing(gap=gap)).name == "cap_probe"
+        build.draw(cap_sizing(gap=gap - GRID))
+    assert build.draw(cap_sizing(gap=gap)).name == "cap_probe"
 
 
 def test_array_gap_widened_rule():
     rules = {"MIM.b": 700}
     with pytest.raises(RuleError, match="MIM.b"):
-        primitives.cap_array(cap_sizing(gap=700 - GRID, rules=rules))
-    primitives.cap_array(cap_sizing(gap=700, rules=rules))
+        build.draw(cap_sizing(gap=700 - GRID, rules=rules))
+    build.draw(cap_sizing(gap=700, rules=rules))
 
 
 def test_array_rules_from_file():
     found = sizing.read(Path(__file__).parent / "cases" / "sizing" / "rules" / "cap_stage.yaml")
     with pytest.raises(RuleError, match="MIM.b"):
-        primitives.cap_array(found)
-    primitives.cap_array(dict(found, gap=found["rules"]["MIM.b"]))
+        build.draw(found)
+    build.draw(dict(found, gap=found["rules"]["MIM.b"]))
 
 
 @pytest.mark.parametrize("columns, rows", [(0, 1), (1, 0)])
 def test_array_empty(columns, rows):
     with pytest.raises(RuleError, match="one unit"):
-        primitives.cap_array(cap_sizing(columns=columns, rows=rows))
+        build.draw(cap_sizing(columns=columns, rows=rows))
 
 
 @pytest.mark.parametrize("name", ["MIM.b", "MIM.c", "MIM.d", "TV1.b", "TV1.d"])
 def test_array_rules_override(name):
     with pytest.raises(RuleError, match=name):
-        primitives.cap_array(cap_sizing(rules={name: tech.rule(name) - GRID}))
-    primitives.cap_array(cap_sizing(rules={name: tech.rule(name)}))
+        build.draw(cap_sizing(rules={name: tech.rule(name) - GRID}))
+    build.draw(cap_sizing(rules={name: tech.rule(name)}))
 
 
 # WELL MARGINS
@@ -181,7 +183,7 @@ def margin_bounds(d):
     """Lowest and highest NWell edge outside the PMOS box, worked out from the ring geometry."""
     ring_half = d["Cnt.a"] / 2 + d["Cnt.c"]  # half the Activ of a tie ring
     ntap_outer = PITCH / 2 + ring_half  # n+ ring on the first track outside the box
-    ptap_inner = (primitives.SUBSTRATE_RING - 0.5) * PITCH - ring_half  # p+ ring further out
+    ptap_inner = (rings.SUBSTRATE_RING - 0.5) * PITCH - ring_half  # p+ ring further out
     return round(ntap_outer + d["NW.e1"]), round(ptap_inner - d["NW.f1"])
 
 
@@ -192,17 +194,17 @@ def test_well_margins(overrides):
     lowest, highest = margin_bounds(d)
     assert lowest <= highest
     with pytest.raises(RuleError, match="NW.e1"):
-        primitives.well_margins(d, lowest - GRID)
-    assert primitives.well_margins(d, lowest) == lowest
-    assert primitives.well_margins(d, highest) == highest
+        rings.well_margins(d, lowest - GRID)
+    assert rings.well_margins(d, lowest) == lowest
+    assert rings.well_margins(d, highest) == highest
     with pytest.raises(RuleError, match="NW.f1"):
-        primitives.well_margins(d, highest + GRID)
+        rings.well_margins(d, highest + GRID)
 
 
 def test_default_well_edge():
     lowest, highest = margin_bounds(tech.dims())
-    edge = primitives.WELL_MARGIN * PITCH // 2
-    assert primitives.well_margins(tech.dims()) == edge
+    edge = rings.WELL_MARGIN * PITCH // 2
+    assert rings.well_margins(tech.dims()) == edge
     assert lowest <= edge <= highest
 
 
@@ -217,33 +219,33 @@ def test_stage_rules_override(stage1, name):
     found = copy.deepcopy(stage1)
     found["rules"] = {name: tech.rule(name) - GRID}
     with pytest.raises(RuleError, match=name):
-        primitives.stage(found)
+        build.draw(found)
     found["rules"] = {name: tech.rule(name)}
-    assert primitives.stage(found).name == "stage1"
+    assert build.draw(found).name == "stage1"
 
 
 def test_stage_rules_widen_well(stage1):
     # Widening NW.e1 in a sizing file must be held against the fixed well edge.
-    edge = primitives.WELL_MARGIN * PITCH // 2
+    edge = rings.WELL_MARGIN * PITCH // 2
     lowest, _ = margin_bounds(tech.dims())
     widest = tech.rule("NW.e1") + edge - lowest
     found = copy.deepcopy(stage1)
     found["rules"] = {"NW.e1": widest + GRID}
     with pytest.raises(RuleError, match="NW.e1"):
-        primitives.stage(found)
+        build.draw(found)
     found["rules"] = {"NW.e1": widest}
-    primitives.stage(found)
+    build.draw(found)
 
 
 def test_stage_rules_unknown(stage1):
     found = dict(stage1, rules={"M9.a": 500})
     with pytest.raises(RuleError, match="no drawn dimension"):
-        primitives.stage(found)
+        build.draw(found)
 
 
 def test_stage_unknown_diode(stage1):
     with pytest.raises(RuleError, match="diode"):
-        primitives.stage(dict(stage1, diode="sg13_lv_nmos"))
+        build.draw(dict(stage1, diode="sg13_lv_nmos"))
 
 
 # LARGER OF TWO RULES
@@ -305,7 +307,7 @@ def test_ring_corner_follows_larger(endcap, expected):
     contact = d["Cnt.a"] // 2 + endcap
     corner = contact if expected == "contact" else metal
     assert corner == max(metal, contact) and metal != contact
-    shapes = primitives.ring_shapes("ntap", 2, 2, d=d)
+    shapes = rings.ring_shapes("ntap", 2, 2, d=d)
     bottom = shapes_on(shapes, "Metal1")[0]
     (x0, y0), (x1, y1) = bottom.xy.tolist()
     assert x0 == -PITCH // 2 - corner

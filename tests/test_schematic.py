@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 import yaml
 
-from pumpgen import primitives, schematic, sizing
+from pumpgen.layout import technology as tech
+from pumpgen.netlist import circuits, schematic, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGNS = sorted((ROOT / "design").glob("*.yaml"))
@@ -54,11 +55,11 @@ def test_subckt_closed(path):
 # STAGES
 @pytest.mark.parametrize("path", STAGES, ids=stem)
 def test_stage_ports(path):
-    extras = primitives.stage_extras(sizing.read(path))
-    assert subckt(netlist(path)) == [".subckt", path.stem, *primitives.stage_ports(extras)]
-    assert primitives.stage_ports() == ["IN", "OUT", "G", "PD", "PDS", "PU", "WELL", "VSS"]
-    assert primitives.stage_ports(("lift", "hold")) == primitives.stage_ports()
-    assert primitives.stage_ports(("cascode",)) == ["IN", "OUT", "G", "PD", "PDS", "PU", "CG", "WELL", "VSS"]
+    extras = circuits.stage_extras(sizing.read(path)["devices"])
+    assert subckt(netlist(path)) == [".subckt", path.stem, *circuits.stage_ports(extras)]
+    assert circuits.stage_ports() == ["IN", "OUT", "G", "PD", "PDS", "PU", "WELL", "VSS"]
+    assert circuits.stage_ports(("lift", "hold")) == circuits.stage_ports()
+    assert circuits.stage_ports(("cascode",)) == ["IN", "OUT", "G", "PD", "PDS", "PU", "CG", "WELL", "VSS"]
 
 
 def test_stage2_brings_out_the_cascode_gate():
@@ -72,7 +73,7 @@ def test_stage_devices(path):
     raw = yaml.safe_load(path.read_text())
     found = sizing.read(path)
     lines = [line for line in netlist(path).splitlines() if line.startswith("X")]
-    expected = primitives.stage_devices(found["diode"], primitives.stage_extras(found))
+    expected = circuits.stage_devices(found["diode"], circuits.stage_extras(found["devices"]))
     assert len(lines) == len(expected) == len(raw["devices"])
     for line, (name, kind, nets) in zip(lines, expected):
         match = MOS_LINE.fullmatch(line)
@@ -107,21 +108,21 @@ def test_stage_extras_on_their_nets(cell):
 
 
 def test_stage_extras_read_from_the_sizing():
-    assert primitives.stage_extras(sizing.read(ROOT / "design" / "stage1.yaml")) == ()
-    assert primitives.stage_extras(sizing.read(ROOT / "design" / "output_stage.yaml")) == ("lift", "hold")
-    assert primitives.stage_extras(sizing.read(ROOT / "design" / "stage2.yaml")) == ("lift", "hold", "cascode")
+    assert circuits.stage_extras(sizing.read(ROOT / "design" / "stage1.yaml")["devices"]) == ()
+    assert circuits.stage_extras(sizing.read(ROOT / "design" / "output_stage.yaml")["devices"]) == ("lift", "hold")
+    assert circuits.stage_extras(sizing.read(ROOT / "design" / "stage2.yaml")["devices"]) == ("lift", "hold", "cascode")
 
 
 def test_unknown_extra_fails():
-    with pytest.raises(primitives.RuleError, match="no device boost"):
-        primitives.stage_devices("sg13_hv_pmos", ("lift", "boost"))
+    with pytest.raises(tech.RuleError, match="no device boost"):
+        circuits.stage_devices("sg13_hv_pmos", ("lift", "boost"))
 
 
 def test_stage_diode_kinds():
     kinds = {sizing.read(path)["diode"] for path in STAGES}
     assert kinds <= {"sg13_hv_nmos", "sg13_hv_pmos"}
-    with pytest.raises(primitives.RuleError, match="diode"):
-        primitives.stage_devices("sg13_lv_nmos")
+    with pytest.raises(tech.RuleError, match="diode"):
+        circuits.stage_devices("sg13_lv_nmos")
 
 
 # MIM ARRAYS

@@ -3,8 +3,9 @@ from pathlib import Path
 import pytest
 import yaml
 
-from pumpgen import sizing, tech
-from pumpgen.sizing import SizingError
+from pumpgen.layout import technology as tech
+from pumpgen.netlist import sizing
+from pumpgen.netlist.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "sizing"

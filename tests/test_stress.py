@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pumpgen import decks, stress
-from pumpgen.stress import StressError
+from pumpgen.netlist import benches as decks
+from pumpgen.measure import stress
+from pumpgen.measure.stress import StressError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "stress"
@@ -82,19 +83,13 @@ def test_block_transistor_either_side_of_the_limit(level, passes):
     assert (found[worst] <= 3.3) == passes
 
 
-def test_device_left_out_fails():
+@pytest.mark.parametrize("vector, device", [("v(xdut.gb)", "xsecond"), ("v(xdut.kick)", "xmreset")],
+                         ids=["stage_device", "block_transistor"])
+def test_device_left_out_fails(vector, device):
     devices = stress.pump_devices(CASES / "pump.yaml")
     partial = waves(vout=2.0)
-    del partial["v(xdut.gb)"]
-    with pytest.raises(StressError, match="xsecond"):
-        stress.stress(devices, partial)
-
-
-def test_block_transistor_left_out_fails():
-    devices = stress.pump_devices(CASES / "pump.yaml")
-    partial = waves(vout=2.0)
-    del partial["v(xdut.kick)"]
-    with pytest.raises(StressError, match="xmreset"):
+    del partial[vector]
+    with pytest.raises(StressError, match=device):
         stress.stress(devices, partial)
 
 

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from pumpgen import tech
-from pumpgen.tech import RuleError, TechError
+from pumpgen.layout import technology as tech
+from pumpgen.layout.technology import RuleError, TechError
 
 CASES = Path(__file__).parent / "cases" / "tech"
 KLAYOUT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"

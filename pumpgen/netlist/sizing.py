@@ -1,10 +1,8 @@
-"""Sizing files: one YAML file per cell under design/, lengths in um."""
-
 from pathlib import Path
 
 import yaml
 
-from . import tech
+from pumpgen.layout import technology as tech
 
 LENGTHS = {"w", "l", "unit", "gap"}  # keys read as lengths in um and kept in nm
 KINDS = {"stage", "cap_array", "row", "block"}
@@ -79,7 +77,7 @@ def _complete_block(data, path):
         if len(entry["nets"]) != len(ports):
             raise SizingError(f"{path}: instance {name} gives {len(entry['nets'])} nets to the {len(ports)} ports "
                               f"of {entry['cell']} ({' '.join(ports)})")
-    from .devices import ALL_KINDS
+    from pumpgen.layout.devices import ALL_KINDS
 
     for name, size in (data.get("devices") or {}).items():
         if not isinstance(size, dict) or size.get("kind") not in ("cap_cmim", *ALL_KINDS):
@@ -92,14 +90,14 @@ def _complete_block(data, path):
             raise SizingError(f"{path}: device {name} needs {count} nets" +
                               (", top plate first" if count == 2 else ", drain gate source body"))
         if count == 4:
-            from .devices import mos_plan
+            from pumpgen.layout.devices import mos_plan
 
             # A block's own transistors sit on pump nodes, so they keep the rated lengths
             mos_plan(size["kind"], size["w"], size["l"], size["nf"], rated=True)
 
 
 def _complete_row(data, path):
-    from .devices import ALL_KINDS
+    from pumpgen.layout.devices import ALL_KINDS
 
     if not isinstance(data["ports"], list) or not data["ports"] or not all(isinstance(port, str) for port in data["ports"]):
         raise SizingError(f"{path}: ports must be a list of net names")
@@ -123,12 +121,12 @@ def _complete_row(data, path):
 
 
 def _complete_stage(data, path):
-    from .primitives import stage_devices, stage_extras
+    from pumpgen.netlist.circuits import stage_devices, stage_extras
 
     if not isinstance(data["devices"], dict):
         raise SizingError(f"{path}: devices must be a mapping of device names to sizes")
     try:
-        names = [name for name, _, _ in stage_devices(data["diode"], stage_extras(data))]
+        names = [name for name, _, _ in stage_devices(data["diode"], stage_extras(data["devices"]))]
     except tech.RuleError as error:
         raise SizingError(f"{path}: {error}") from None
     for name in names:
@@ -146,10 +144,10 @@ def cells(folder="design"):
 
 def ports_of(found):
     """A cell's ports in the order of its subcircuit."""
-    from .primitives import stage_extras, stage_ports
+    from pumpgen.netlist.circuits import stage_extras, stage_ports
 
     if found["kind"] == "stage":
-        return stage_ports(stage_extras(found))
+        return stage_ports(stage_extras(found["devices"]))
     if found["kind"] == "cap_array":
         return ["TOP", "BOT"]
     return list(found["ports"])

@@ -2,7 +2,9 @@ from pathlib import Path
 
 import numpy as np
 
-from pumpgen import power
+from pumpgen.netlist import benches as decks
+from pumpgen.measure import power
+from pumpgen.netlist import circuits, sizing
 
 
 class StressError(power.PowerError):
@@ -11,11 +13,13 @@ class StressError(power.PowerError):
 
 def pump_devices(block):
     """Every pump transistor as (name, {D, G, S: vector}): those of the stage instances and the block's own."""
-    from pumpgen import decks, primitives, sizing
+    from pumpgen.netlist import benches as decks
+    from pumpgen.netlist import circuits
+    from pumpgen.netlist import sizing
 
     devices = []
     for name, cell, ports in decks.stages(block):
-        for device, _, nets in primitives.stage_devices(cell["diode"], primitives.stage_extras(cell)):
+        for device, _, nets in circuits.stage_devices(cell["diode"], circuits.stage_extras(cell["devices"])):
             vectors = {terminal: decks.probe(ports[nets[terminal]]) if nets[terminal] in ports
                        else decks.probe(nets[terminal], name) for terminal in "DGS"}
             devices.append((f"x{name}.xm{device}".lower(), vectors))

@@ -1,12 +1,10 @@
-"""laygo2 designs to klayout.db layouts, GDS files and pictures."""
-
 from pathlib import Path
 
 import numpy as np
 import klayout.db as kdb
 import laygo2.object.physical as lphys
 
-from . import tech
+from pumpgen.layout import technology as tech
 
 TRANSFORMS = {
     "R0": np.array([[1, 0], [0, 1]]),

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pumpgen import power
+from pumpgen.measure import power
 
 NAMES = ("ck1", "ck2", "g1", "g2", "en")  # wrdata order of the clock bench
 LOW, MIDDLE, HIGH = 0.1, 0.5, 0.9  # fractions of VDD

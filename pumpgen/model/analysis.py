@@ -1,5 +1,3 @@
-"""The lead document's parallel-type (Dickson) charge pump model, for any number of stages."""
-
 from dataclasses import dataclass, replace
 from functools import lru_cache
 

@@ -1,5 +1,3 @@
-"""SG13G2 technology for laygo2: kit layer numbers, rule values, grids and via templates."""
-
 import json
 import math
 import os

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pumpgen import power
-from pumpgen.clock_figures import crossings
+from pumpgen.measure import power
+from pumpgen.measure.clock import crossings
 
 NAMES = ("vout", "vdd", "ivdd", "ck1")  # wrdata order of the load bench
 PERIODS = 10  # whole CK1 periods at the end of the run

@@ -1,5 +1,3 @@
-"""Device templates drawn on the project's grid: thick-oxide MOS, substrate and NWell ties, MIM units."""
-
 import math
 from dataclasses import dataclass
 
@@ -7,8 +5,8 @@ import numpy as np
 import laygo2.object.physical as lphys
 import laygo2.object.template as ltemplate
 
-from . import tech
-from .tech import PITCH, need, RuleError
+from pumpgen.layout import technology as tech
+from pumpgen.layout.technology import PITCH, need, RuleError
 
 MOS_KINDS = ("sg13_hv_nmos", "sg13_hv_pmos")
 LV_KINDS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -24,28 +22,28 @@ def track(index):
     return index * PITCH + PITCH // 2
 
 
-def contact_column(x, y0, y1, d):
-    """Cont centred on x, spread evenly between y0 and y1 (Cnt.a, Cnt.b); returns the shapes and the span."""
+def _contact_starts(low, high, d):
+    """Where each Cont starts, spread evenly between low and high (Cnt.a, Cnt.b), and the span they take."""
     size, space = d["Cnt.a"], d["Cnt.b"]
-    count = (y1 - y0 + space) // (size + space)
+    count = (high - low + space) // (size + space)
     if count < 1:
-        raise RuleError(f"no Cont fits between {y0} and {y1} nm")
+        raise RuleError(f"no Cont fits between {low} and {high} nm")
     span = count * size + (count - 1) * space
-    start = tech.snap(y0 + (y1 - y0 - span) / 2, up=False)
-    shapes = [rect("Cont", x - size // 2, start + n * (size + space), x + size // 2, start + n * (size + space) + size)
-              for n in range(count)]
-    return shapes, (start, start + span)
+    start = tech.snap(low + (high - low - span) / 2, up=False)
+    return [start + n * (size + space) for n in range(count)], (start, start + span)
+
+
+def contact_column(x, y0, y1, d):
+    """Cont centred on x between y0 and y1; returns the shapes and the span."""
+    starts, span = _contact_starts(y0, y1, d)
+    half = d["Cnt.a"] // 2
+    return [rect("Cont", x - half, y, x + half, y + 2 * half) for y in starts], span
 
 
 def contact_row(y, x0, x1, d):
-    size, space = d["Cnt.a"], d["Cnt.b"]
-    count = (x1 - x0 + space) // (size + space)
-    if count < 1:
-        raise RuleError(f"no Cont fits between {x0} and {x1} nm")
-    span = count * size + (count - 1) * space
-    start = tech.snap(x0 + (x1 - x0 - span) / 2, up=False)
-    return [rect("Cont", start + n * (size + space), y - size // 2, start + n * (size + space) + size, y + size // 2)
-            for n in range(count)]
+    starts, _ = _contact_starts(x0, x1, d)
+    half = d["Cnt.a"] // 2
+    return [rect("Cont", x, y - half, x + 2 * half, y + half) for x in starts]
 
 
 def _virtual(name, cellname, elements, size, pins, transform, params):

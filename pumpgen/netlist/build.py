@@ -1,19 +1,30 @@
-"""Build every cell from its sizing file: GDS, schematic and, on request, a picture."""
-
 import argparse
 import sys
 from pathlib import Path
 
-from . import export, primitives, schematic, sizing
+from pumpgen.layout import cap_array, export, row, stage
+from pumpgen.netlist import schematic, sizing
 
-GENERATORS = {"stage": primitives.stage, "cap_array": primitives.cap_array, "row": primitives.row}
+# Each sizing kind names its generator's module under pumpgen/layout; lengths go in as nm
+GENERATORS = {
+    "stage": lambda found: stage.stage(found["cell"], found["diode"], found["devices"], found.get("rules")),
+    "cap_array": lambda found: cap_array.cap_array(found["cell"], found["unit"], found["gap"], found["columns"],
+                                                   found["rows"], found.get("rules")),
+    "row": lambda found: row.row(found["cell"], found["ports"], found["devices"], found.get("rules"),
+                                 found.get("sections"), found.get("buses")),
+}
+
+
+def draw(found):
+    """The laygo2 design of one cell from its read sizing."""
+    return GENERATORS[found["kind"]](found)
 
 
 def build_cell(path, out):
     found = sizing.read(path)
     gds = None
     if found["kind"] in GENERATORS:
-        design = GENERATORS[found["kind"]](found)
+        design = draw(found)
         gds = export.write_gds(export.to_layout(design, found["cell"]), Path(out) / "gds" / f"{found['cell']}.gds")
     netlist = Path(out) / "cells" / f"{found['cell']}.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
@@ -22,7 +33,7 @@ def build_cell(path, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m pumpgen.build")
+    parser = argparse.ArgumentParser(prog="python -m pumpgen.netlist.build")
     parser.add_argument("--design", default="design", help="folder of sizing files")
     parser.add_argument("--out", default="build", help="folder for GDS and schematics")
     parser.add_argument("--png", help="folder for layout pictures")

@@ -1,18 +1,15 @@
-"""Parasitics of the pump nodes and plate nets, and alpha = Cp/C, from the extracted cells and the kit's models."""
-
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import analysis, schematic, sizing, tech
+from pumpgen.layout import technology as tech
+from pumpgen.netlist import schematic, sizing
+from pumpgen.model import analysis, spice
 
 BLOCK = "design/dickson_pump.yaml"
 EXTRACTED = "build/extracted"
@@ -341,18 +338,10 @@ def deck(corner, copies, includes, extra=(), sources=()):
 def run(text, folder, kit=True):
     """Runs one deck in its folder with one thread and returns {source: imaginary current}."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "alpha.sp").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if kit:
-        shutil.copy(tech.kit_file("libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
-        environment["PDK"] = tech.KIT
     try:
-        done = subprocess.run(["ngspice", "-b", "alpha.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=HANG, env=environment)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise AlphaError(f"{folder}: ngspice did not run: {error}") from None
-    (folder / "alpha.log").write_text(done.stdout + done.stderr)
+        done = spice.run(text, folder, "alpha.sp", "alpha.log", HANG, kit)
+    except spice.SpiceError as error:
+        raise AlphaError(str(error)) from None
     currents = {}
     for line in done.stdout.splitlines():
         found = re.fullmatch(r"\s*imag\(i\((\S+)\)\)\s*=\s*(\S+)\s*", line)
@@ -662,7 +651,7 @@ def _clock(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m pumpgen.alpha")
+    parser = argparse.ArgumentParser(prog="python -m pumpgen.model.alpha")
     parser.add_argument("--corner", nargs="*", help="corners of the limits file (default: all)")
     parser.add_argument("--clock", nargs="*", type=_clock, default=[], metavar="CORNER=MHZ",
                         help="clock frequency at a corner; with one for every corner, the prediction is printed")

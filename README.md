@@ -29,7 +29,7 @@ CI runs .ci/run on a clean checkout of main. It installs the Debian packages tha
 
 ## Own rules
 
-rules/own_rules.py measures two of the kit's rules as SG13G2 Layout Rules states them, with klayout.db: LU.b (every point of an N+ area outside an NWell within 20 um of a substrate tie) and the wide-metal spacings M1.e, M1.f, M2.e to M5.f and TM2.bR. The kit's deck passes an N+ area when any part of it is near a tie, so our LU.b is the stricter reading. `.venv/bin/python rules/own_rules.py GDS [--top CELL] [--report FILE.lyrdb]` checks one layout and prints one line per rule; it exits 1 on a violation and 2 on a missing or unreadable layout, a missing top cell, an empty layout or a layer map that does not parse. Layer numbers come from the kit's sg13g2.map and sg13g2.lyp.
+rules/own_rules.py measures two of the kit's rules as SG13G2 Layout Rules states them, with klayout.db: LU.b (every point of an N+ area outside an NWell within 20 um of a substrate tie) and the wide-metal spacings M1.e, M1.f, M2.e to M5.f and TM2.bR. The kit's deck passes an N+ area when any part of it is near a tie, so our LU.b is the stricter reading. `.venv/bin/python rules/own_rules.py GDS [--top CELL] [--report FILE.lyrdb]` checks one layout and prints one line per rule. It exits 1 on a violation, and 2 on a missing or unreadable layout, a missing top cell, an empty layout or a layer map that does not parse. Layer numbers come from the kit's sg13g2.map and sg13g2.lyp.
 
 ## Cells
 
@@ -42,15 +42,15 @@ rules/own_rules.py measures two of the kit's rules as SG13G2 Layout Rules states
 | cap_output | design/cap_output.yaml | 3 x 2 array of the same units (about 12 pF) for VOUT |
 | oscillator | design/oscillator.yaml | five current-starved sg13_lv stages on a beta-multiplier bias, with an sg13_hv sensed output, behind an sg13_hv_pmos header that EN turns on |
 | clock_driver | design/clock_driver.yaml | plate-gated latches, sg13_lv plate stages CK1 and CK2 behind an sg13_hv header, gate phases G1 and G2 sensed inside them, hold-downs for EN low |
-| dickson_pump | design/dickson_pump.yaml | the block: both clock cells, the three stages, the capacitor arrays, the lift and bootstrap capacitors; schematic only until its layout exists |
+| dickson_pump | design/dickson_pump.yaml | the block with both clock cells, the three stages, the capacitor arrays and the lift and bootstrap capacitors, as a schematic until its layout exists |
 
 Every stage has an sg13_hv_pmos switch with a well-switch pair and a pull-up in its own NWell inside an n+ ring, and an sg13_hv_nmos pull-down, all inside a p+ substrate ring. Its ports are IN, OUT, G (the switch gate), PD and PDS (gate and source of the pull-down), PU (the pull-up's gate), CG (the cascode's gate, stage2 only), WELL and VSS. Each pull-up is driven by the gate phase of its own pull-down. In stage1 PU is G2 itself. In stage2 and the output stage PU sits at the stage output while the switch conducts, held there by the lift device, and a lift capacitor drops it by about 0.9 VDD when the gate phase ends. The hold pull-up, gated from IN, keeps the switch off once OUT is above IN even if PU has lost its level.
 
-The clock cells are row cells (kind `row`): each oxide gets a section with a PMOS row in its own NWell over an NMOS row, and the Metal2 buses run between the rows. doc/clock.md gives their design and results, and doc/sizing.md the stage capacitor and the parasitics.
+The clock cells are row cells (kind `row`). Each oxide gets a section with a PMOS row in its own NWell over an NMOS row, and the Metal2 buses run between the rows. doc/clock.md gives their design and results, and doc/sizing.md the stage capacitor and the parasitics.
 
 ## Block benches
 
-The block's benches are written from its sizing by `.venv/bin/python -m pumpgen.decks`, so that their probes follow the stages, and the committed decks are checked against it.
+The block's benches are written from its sizing by `.venv/bin/python -m pumpgen.netlist.benches`, so that their probes follow the stages, and the committed decks are checked against it.
 
 | bench | set-up | figures |
 |---|---|---|
@@ -59,25 +59,25 @@ The block's benches are written from its sizing by `.venv/bin/python -m pumpgen.
 | benches/off.sp | operating point with EN low and no load | ivdd_na, positive when VDD delivers power |
 | benches/light.sp | as start-up with 1 uA, 6 us | vstress_v, vout_peak_v |
 
-The post scripts benches/load_figures.py, startup_figures.py and light_figures.py run with the venv's python, because they read the sizing files. Each checks every pump node's first sample against its deck's .ic within 10 mV, and the load bench fails when VOUT moves more than a tenth of its ripple between the first and last period of its window. `.venv/bin/python -m pumpgen.decks fit SS_RUN TT_RUN FF_RUN` refits benches/load_start.yaml from signoff's load run folders at the three supplies after a change that moves the steady state.
+The post scripts benches/load_figures.py, startup_figures.py and light_figures.py run with the venv's python, because they read the sizing files. Each checks every pump node's first sample against its deck's .ic within 10 mV, and the load bench fails when VOUT moves more than a tenth of its ripple between the first and last period of its window. `.venv/bin/python -m pumpgen.netlist.benches fit SS_RUN TT_RUN FF_RUN` refits benches/load_start.yaml from signoff's load run folders at the three supplies after a change that moves the steady state.
 
-Two configurations under tests/cases/pump run the same benches on other netlists with `signoff sim`. extracted_clock/signoff.toml puts the clock cells as `signoff extract` writes them in place of their schematics, and no_nesting/signoff.toml takes a block whose pull-downs and lifts sit on the plates instead of the gate phases, whose decks and schematic are written into build/cases/no_nesting by pumpgen.decks --block and pumpgen.build --design.
+Two configurations under tests/cases/pump run the same benches on other netlists with `signoff sim`. extracted_clock/signoff.toml puts the clock cells as `signoff extract` writes them in place of their schematics, and no_nesting/signoff.toml takes a block whose pull-downs and lifts sit on the plates instead of the gate phases, whose decks and schematic are written into build/cases/no_nesting by pumpgen.netlist.benches --block and pumpgen.netlist.build --design.
 
 ## Analysis
 
-pumpgen/analysis.py codes the parallel-type pump of Design methodology of charge pump circuits (sections 2.1 and 2.2) for any number of stages, and pumpgen/ideal_bench.py holds it against ngspice with ideal switches. doc/analysis.md gives the derivation and the results. The runs are started from the project root:
+pumpgen/model/analysis.py codes the parallel-type pump of Design methodology of charge pump circuits (sections 2.1 and 2.2) for any number of stages, and pumpgen/model/ideal_bench.py holds it against ngspice with ideal switches. doc/analysis.md gives the derivation and the results. The runs are started from the project root:
 
 | command | action |
 |---|---|
-| `.venv/bin/python -m pumpgen.ideal_bench grid` | runs the test grid and prints its worst deviations from the model |
-| `.venv/bin/python -m pumpgen.ideal_bench sweep` | runs the sweeps for N = 1 to 4 and writes the figures under doc/analysis |
-| `.venv/bin/python -m pumpgen.ideal_bench decks` | rewrites the committed decks under benches/analysis and tests/cases/analysis |
+| `.venv/bin/python -m pumpgen.model.ideal_bench grid` | runs the test grid and prints its worst deviations from the model |
+| `.venv/bin/python -m pumpgen.model.ideal_bench sweep` | runs the sweeps for N = 1 to 4 and writes the figures under doc/analysis |
+| `.venv/bin/python -m pumpgen.model.ideal_bench decks` | rewrites the committed decks under benches/analysis and tests/cases/analysis |
 
 Each ngspice run has a folder of its own under build/analysis and one thread, and the runs are spread over the cores. `make test` runs the test grid as well.
 
-pumpgen/power.py gives every power figure as a time-step weighted integral over a whole number of clock periods.
+pumpgen/measure/power.py gives every power figure as a time-step weighted integral over a whole number of clock periods.
 
-`.venv/bin/python -m pumpgen.alpha` prints each pump node's parasitic capacitance and alpha, and each plate's alpha_b, from the cells that `signoff extract signoff/dickson_pump.toml` writes to build/extracted and the kit's NWell junction, which the extraction lacks. With `--clock CORNER=MHZ` for every corner it also prints the analysis prediction of VOUT. doc/sizing.md gives the results.
+`.venv/bin/python -m pumpgen.model.alpha` prints each pump node's parasitic capacitance and alpha, and each plate's alpha_b, from the cells that `signoff extract signoff/dickson_pump.toml` writes to build/extracted and the kit's NWell junction, which the extraction lacks. With `--clock CORNER=MHZ` for every corner it also prints the analysis prediction of VOUT. doc/sizing.md gives the results.
 
 ## Tools
 
@@ -101,10 +101,13 @@ The Python packages come from PyPI at the versions pinned in requirements.txt, a
 
 | path | holds |
 |---|---|
-| pumpgen/ | Python package: technology, exporter, device templates, primitives, sizing reader, schematic writer, block benches, figures and the analysis |
+| pumpgen/layout/ | technology (layers, rules, grids), device templates and the template library, guard rings, exporter, and one generator module for each sizing kind (stage.py, cap_array.py, row.py) |
+| pumpgen/netlist/ | sizing reader, the stage's circuit, schematic writer, build driver (`python -m pumpgen.netlist.build`) and the block's bench writer (benches.py) |
+| pumpgen/measure/ | time-step weighted power, and the clock, pump and stress figures that the post scripts print |
+| pumpgen/model/ | the charge pump analysis, its ideal-switch benches and the alpha report |
 | design/ | sizing, one YAML file per cell |
 | cells/ | generated schematics, committed |
-| benches/ | signoff benches of the clock and the block with their post scripts, and the start levels of the load bench |
+| benches/ | signoff benches (clock.sp, clock_off.sp, load.sp, startup.sp, off.sp, light.sp), their post scripts and the start levels of the load bench |
 | benches/analysis/ | ideal-switch decks of the analysis, generated and committed |
 | rules/ | the own rule script |
 | signoff/ | configuration, copies of the locked limits, pending list |
@@ -112,4 +115,4 @@ The Python packages come from PyPI at the versions pinned in requirements.txt, a
 | doc/ | notes, the design review's answers and layout pictures |
 | runs/ | short reports of runs, each naming its command and date |
 
-The schematics under cells/ are written from the sizing, never extracted from the layout. After a change under design/, `make cells` refreshes them and both are committed together, and `.venv/bin/python -m pumpgen.decks` rewrites the block's benches. build/ is never committed.
+The schematics under cells/ are written from the sizing, never extracted from the layout. After a change under design/, `make cells` refreshes them and both are committed together, and `.venv/bin/python -m pumpgen.netlist.benches` rewrites the block's benches. build/ is never committed.

@@ -1,6 +1,6 @@
 # Charge pump analysis
 
-We code the parallel-type (Dickson) pump of Design methodology of charge pump circuits (section 2.1, transient analysis, and section 2.2, steady state analysis) for any number of stages N in `pumpgen/analysis.py`, and hold it against ngspice with ideal switches (`pumpgen/ideal_bench.py`, decks under benches/analysis).
+We code the parallel-type (Dickson) pump of Design methodology of charge pump circuits (section 2.1, transient analysis, and section 2.2, steady state analysis) for any number of stages N in `pumpgen/model/analysis.py`, and hold it against ngspice with ideal switches (`pumpgen/model/ideal_bench.py`, decks under benches/analysis).
 
 ## Model and conventions
 
@@ -58,7 +58,17 @@ and the efficiency is Vout*Iout*2T / (Vdd*Q). Written as one minus a loss fracti
 
     eta = 1 - (N*alpha + 2(N+1)(1+alpha)*beta*x + 4N*x^2) / (N*alpha + 2(N+1+alpha)*x)
 
-This restores the lost layout of the copy's fraction. Every term that the copy shows is reproduced, but its 4Nx is 4N*x^2 in the derivation, so the copy has lost the exponent as well. A test of the term as printed stays in as a listed miss. With Vout read at time n the x^2 term is (4N+2)*x^2, and with the mean output, which the benches measure, it is (4N + 1/4)*x^2. For N = 3 and alpha = 0 at x = 0.1 the three readings give 85.0, 84.7 and 82.5 % (top, mean and time n). The limits come out as expected. With alpha = beta = 0 the efficiency tends to 1 as x goes to 0, and with any alpha above 0 it tends to 0.
+This restores the lost layout of the copy's fraction. Every term that the copy shows is reproduced, but its 4Nx is 4N*x^2 in the derivation, so the copy has lost the exponent as well. A test of the term as printed stays in as a listed miss.
+
+Only the x^2 term depends on where Vout is read:
+
+| Vout read | x^2 term | N = 3, alpha = 0, x = 0.1 |
+|---|---|---|
+| at the top of the ripple | 4N*x^2 | 85.0 % |
+| as the mean output, which the benches measure | (4N + 1/4)*x^2 | 84.7 % |
+| at time n | (4N + 2)*x^2 | 82.5 % |
+
+With alpha = beta = 0 the efficiency tends to 1 as x goes to 0, and with any alpha above 0 it tends to 0.
 
 ## Sizing form
 
@@ -72,7 +82,7 @@ which is the document's 2N*T*Iout/(C+Cp) with T = 1/(2f). The extra T*Iout/(C+Cp
 
 Each deck holds N stages of 8 pF at 20 MHz from 1.2 V, ngspice switches of 100 ohm, a DC source of Vd in series with each switch, Cp on every node and a DC load. The pump switches close 0.5 ns after a plate edge and open 0.5 ns before the next one. Every plate is driven from the VDD source through two switches, which leave it floating for 0.1 ns on each side of its edge, so the plate energy is drawn from VDD (finding DR7). Nodes start at the model's steady state, the run settles for 40 periods and measures 10.
 
-Input power is printed three ways: the time-step weighted integral of v*i of VDD, VDD times the charge drawn over the window, and the model's prediction. `python -m pumpgen.ideal_bench grid` ran the test grid (N = 2 and 3, alpha 0, 0.05 and 0.1, beta 0 and 0.1, x 0.02, 0.05 and 0.1) on 2026-12-23 with these worst deviations:
+Input power is printed three ways: the time-step weighted integral of v*i of VDD, VDD times the charge drawn over the window, and the model's prediction. `python -m pumpgen.model.ideal_bench grid` ran the test grid (N = 2 and 3, alpha 0, 0.05 and 0.1, beta 0 and 0.1, x 0.02, 0.05 and 0.1) on 2026-12-23 with these worst deviations:
 
 | figure | worst deviation | bound in the tests |
 |---|---|---|
@@ -94,13 +104,13 @@ With switches the added input power is 56.3 uW against 56.6 uW predicted. Pulse 
 
 ## Power measurement
 
-`pumpgen/power.py` integrates v*i with the trapezoid rule over a whole number of clock periods, with edges interpolated, and refuses a window of a fractional number of periods, empty or unequal vectors, time that runs backwards and raw files that it can't read. The plain sample mean is kept only to show its error. On our deck of the 1 kHz switched-capacitor example of How energy efficient are switched capacitors? (tests/cases/power), the run in `tests/test_power.py` gave a weighted loss in the two 10 ohm resistors of 8.42 uW, against 8.31 uW from the DC figures (supply power less output power). The plain mean gave 73.3 uW. ngspice takes steps down to about 30 ps at the switch edges there, so the plain mean is off by far more than the note's factor of two.
+`pumpgen/measure/power.py` integrates v*i with the trapezoid rule over a whole number of clock periods, with edges interpolated, and refuses a window of a fractional number of periods, empty or unequal vectors, time that runs backwards and raw files that it can't read. The plain sample mean is kept only to show its error. On our deck of the 1 kHz switched-capacitor example of How energy efficient are switched capacitors? (tests/cases/power), the run in `tests/test_power.py` gave a weighted loss in the two 10 ohm resistors of 8.42 uW, against 8.31 uW from the DC figures (supply power less output power). The plain mean gave 73.3 uW. ngspice takes steps down to about 30 ps at the switch edges there, so the plain mean is off by far more than the note's factor of two.
 
 On the ideal-switch bench, the module reads the input power from the raw file within 0.5 % of ngspice's own `meas ... integ`.
 
 ## Figures
 
-`python -m pumpgen.ideal_bench sweep` wrote the figures under doc/analysis on 2026-12-23. They show the output and efficiency against x for N = 1 to 4, alpha of 0.003, 0.02, 0.05 and 0.1, and beta of 0 and 0.1, with the model as lines and ideal-switch runs as points. The efficiency uses the mean output, as the benches do.
+`python -m pumpgen.model.ideal_bench sweep` wrote the figures under doc/analysis on 2026-12-23. They show the output and efficiency against x for N = 1 to 4, alpha of 0.003, 0.02, 0.05 and 0.1, and beta of 0 and 0.1, with the model as lines and ideal-switch runs as points. The efficiency uses the mean output, as the benches do.
 
 | N | beta 0 | beta 0.1 |
 |---|---|---|

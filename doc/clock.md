@@ -1,6 +1,6 @@
 # Clock
 
-The pump's clock is two cells: `oscillator`, an enable-gated ring, and `clock_driver`, which makes the plate phases CK1 and CK2 and the gate phases G1 and G2 from it. Both are row cells drawn by `pumpgen.primitives.row` from design/oscillator.yaml and design/clock_driver.yaml.
+The pump's clock is two cells: `oscillator`, an enable-gated ring, and `clock_driver`, which makes the plate phases CK1 and CK2 and the gate phases G1 and G2 from it. Both are row cells drawn by `pumpgen.layout.row` from design/oscillator.yaml and design/clock_driver.yaml.
 
 ## Oscillator
 
@@ -90,7 +90,7 @@ The sections below describe the first driver and its results, which this one rep
 
 Figures are from `signoff run signoff/dickson_pump.toml` on 2026-12-23, on the extracted layout with the bench's 8 pF plate loads (benches/clock.sp and benches/clock_off.sp). The fast cold point is ff, 1.32 V, -40 C.
 
-| figure | tt | ss_cold | ss_hot | ff_hot | fast cold | row |
+| figure | tt | ss_cold | ss_hot | ff_hot | fast cold | limit |
 |---|---|---|---|---|---|---|
 | frequency (MHz) | 17.36 | 14.53 | 12.20 | 16.15 | 22.65 | 12 to 25 |
 | least plate dead time (ns) | 2.03 | 2.56 | 2.84 | 2.26 | 1.40 | at least 1 |
@@ -110,4 +110,4 @@ The running power is mostly 2*C*Vdd^2*f into the bench's grounded 8 pF plates (4
 - The tt frequency misses the 18 to 22 MHz aim. The ceiling at the fast cold point (22.65 MHz against 25) leaves little room to raise it, and the floor at ss_hot (12.20 MHz against 12) none to lower it.
 - The plate rise is slow at the slow corners (12.5 ns at ss_cold). A wider plate PMOS would leak more than the 50 nA that DR2 allows with EN low, and a stacked enable PMOS is the next step.
 - The schematic alone runs near 29 MHz, because its wiring capacitance is missing, and its on margin at tt is then 0.36 ns. The driver is sized for the extracted layout, and the test that holds the schematic to 0.5 ns stays in as a strict xfail.
-- The cells are long (driver 8992 um2, oscillator 4375 um2), and the block will need them under the MIM arrays to meet its area row.
+- The cells are long (driver 8992 um2, oscillator 4375 um2), and the block will need them under the MIM arrays to meet its area limit.

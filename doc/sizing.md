@@ -4,13 +4,13 @@ Each of the two pumping stages has one cap_stage array on its node, 2 x 2 cap_cm
 
 ## Stage capacitor
 
-The kit's cap_cmim model gives each unit 1.5 fF/um2 over its area and 40 aF/um over its perimeter, which is 2004 fF for a 36.5 um unit at tt. The cap_bcs and cap_wcs sections scale the area term alone, by 0.9 and 1.1. With the extracted plate-to-plate fringe of the array, C is 8.03 pF at tt, 7.23 pF at ss_cold and ss_hot and 8.83 pF at ff_hot in the pumpgen.alpha run below.
+The kit's cap_cmim model gives each unit 1.5 fF/um2 over its area and 40 aF/um over its perimeter, which is 2004 fF for a 36.5 um unit at tt. The cap_bcs and cap_wcs sections scale the area term alone, by 0.9 and 1.1. With the extracted plate-to-plate fringe of the array, C is 8.03 pF at tt, 7.23 pF at ss_cold and ss_hot and 8.83 pF at ff_hot in the pumpgen.model.alpha run below.
 
 We take the smallest array that holds the worst corner 3 to 6 % above the 2.5 V limit of vout_loaded, as Dickson boost pump on SG13G2 asks (section Stage count and sizing). The worst corner is ss_hot, where the clock is slowest and C is smallest. On the load bench of runs/2026-12-24-pump-core.md, five units per stage gave 2.70 V there (8 % above the limit) and four units give 2.628 V (5.1 %). At the ss_hot clock, with the C and alpha of that run, the sizing form puts the load drop at 0.35 V with five units, 0.44 V with four and 0.59 V with three. A three-unit array would lose another 0.15 V. The form alone then gives 2.54 V, and with the 62 mV by which the simulation falls short of the form at ss_hot about 2.48 V, under the limit. We therefore use four units.
 
 ## Parasitics
 
-`.venv/bin/python -m pumpgen.alpha --clock tt=17.545 ss_cold=14.948 ss_hot=12.43 ff_hot=16.247` gave these figures on 2026-12-24 at commit f544d83, from the cells extracted the same day by `signoff extract signoff/dickson_pump.toml stage1 stage2 output_stage cap_stage cap_output`. The clock frequencies are those of run B of runs/2026-12-24-pump-core.md. Cp is the capacitance of a node to VSS and VDD at tt.
+`.venv/bin/python -m pumpgen.alpha --clock tt=17.545 ss_cold=14.948 ss_hot=12.43 ff_hot=16.247` (now pumpgen.model.alpha) gave these figures on 2026-12-24 at commit f544d83, from the cells extracted the same day by `signoff extract signoff/dickson_pump.toml stage1 stage2 output_stage cap_stage cap_output`. The clock frequencies are those of run B of runs/2026-12-24-pump-core.md. Cp is the capacitance of a node to VSS and VDD at tt.
 
 | node | wiring (fF) | devices (fF) | NWell (fF) | Cp (fF) | alpha |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Cp leaves out the coupling between pump nodes (16.3 fF from N1 to N2 and 16.5 fF
 
 ## Prediction and simulation
 
-The prediction is (N+1)(Vdd - Vd) - N*alpha/(1+alpha)*Vdd - N*Iout/(f(C+Cp)) with N = 2, Iout = 20 uA, the measured clock f of each corner and alpha the mean of N1 and N2 from the same pumpgen.alpha run. We take Vd = 30 mV (beta = Vd/Vdd) at every corner, the drop that the same budget gave the charge-transfer switches. Their wells sit at the source while they conduct, so there is no threshold drop and what is left is resistive. One value for every corner lets the gap to the simulation show how that drop grows.
+The prediction is (N+1)(Vdd - Vd) - N*alpha/(1+alpha)*Vdd - N*Iout/(f(C+Cp)) with N = 2, Iout = 20 uA, the measured clock f of each corner and alpha the mean of N1 and N2 from the same pumpgen.model.alpha run. We take Vd = 30 mV (beta = Vd/Vdd) at every corner, the drop that the same budget gave the charge-transfer switches. Their wells sit at the source while they conduct, so there is no threshold drop and what is left is resistive. One value for every corner lets the gap to the simulation show how that drop grows.
 
 The simulated figures come from run B of runs/2026-12-24-pump-core.md, which ran ngspice 45 on 2026-12-24 with one thread a run, benches/load.sp and the block's generated schematics at commit f544d83, the clock cells as extracted by signoff, and a load of 20 uA and 10 pF. They are not a sign-off. The block has no layout yet, and the extracted clock cells stand in for their schematics, because the schematic clock driver does not run at ss_cold (`signoff sim signoff/dickson_pump.toml clock --schematic --corner ss_cold` reports no whole CK1 period).
 

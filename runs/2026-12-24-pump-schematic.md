@@ -11,7 +11,7 @@ Run on 2026-12-24 with ngspice, one thread a run, at the four corners of the spe
 | ss_hot | 2.604 | 74.2 | 41.1 | 126.8 | 12.42 |
 | ff_hot | 3.551 | 48.1 | 30.4 | 233.8 | 16.22 |
 
-VOUT holds 3.4 % above its 2.5 V limit at ss_cold and the ripple is under its 100 mV limit at every corner. The efficiency misses 50 % at every corner. Scratch runs with the clock cells on a supply of their own, which are not kept, put their own draw (beyond the charge that the plates hand to the pump nodes) at 43 to 122 uW, a quarter to a half of the input power. The clock cells must come down to about 50 uW at tt before the row can be met.
+VOUT holds 3.4 % above its 2.5 V limit at ss_cold and the ripple is under its 100 mV limit at every corner. The efficiency misses 50 % at every corner. Scratch runs with the clock cells on a supply of their own, which are not kept, put their own draw (beyond the charge that the plates hand to the pump nodes) at 43 to 122 uW, a quarter to a half of the input power. The clock cells must come down to about 50 uW at tt before the limit can be met.
 
 ## Start-up, light load and the Python figures
 
