@@ -33,8 +33,8 @@ that covers it. A row marked open names the issue that will cover it. Severity i
      - high
      - Everything left between VDD and VSS while disabled is sg13_hv. The lv oscillator and pre-drivers sit behind an
        EN-driven sg13_hv_pmos header, and small sg13_hv_nmos hold the plates low.
-     - signoff row clock_disabled_current on the extracted clock cells, 44.4 nA at ff_hot against 50 nA. Row
-       disabled_current of the block stays open (issue 6)
+     - signoff rows clock_disabled_current on the extracted clock cells (28.2 nA at ff_hot against 50 nA) and
+       disabled_current on the block's extraction (28.5 nA at ff_hot against 100 nA)
    * - DR3
      - ff_hot at 1 uA. VOUT reaches about 3.87 V and NMOS with a VSS body sit 3.8 to 3.9 V from it.
      - high
@@ -49,8 +49,8 @@ that covers it. A row marked open names the issue that will cover it. Severity i
      - ff_hot at 35 MHz. With both pump nodes and all overheads, efficiency is 47 to 49 %.
      - medium
      - Oscillator ceiling of 25 MHz at both fast corners, efficiency budgeted at every corner.
-     - signoff rows clock_freq_ceiling at every corner and clock_freq_ceiling_cold at the fast cold point (22.65 MHz).
-       Row efficiency stays open (issue 6)
+     - signoff rows clock_freq_ceiling at every corner and clock_freq_ceiling_cold at the fast cold point (23.24 MHz).
+       Row efficiency is missed on the block's extraction and listed in signoff/pending
    * - DR5
      - A removed p+ ring leaves its NMOS within 20 um of a neighbouring ring, so the kit's LU.b passes.
      - medium
@@ -99,8 +99,8 @@ that covers it. A row marked open names the issue that will cover it. Severity i
        NWell sized by -1.495 um and then +0.495 um, so the buried layer lies 1 um inside wells about 3 um wide or more,
        not around them. The stage generator asserts NW.e1, NW.f1 and NBL.f for its rings with that growth.
      - drc of stage1, stage2 and output_stage in ``signoff run signoff/dickson_pump.toml``. pumpgen.model.alpha adds the
-       well junction from the kit's ddnwpsub diode to each node's extracted capacitance (doc/sizing.md). The alpha
-       report from the block's own extraction stays open (issue 6).
+       well junction from the kit's ddnwpsub diode to each node's extracted capacitance, and with --whole takes the
+       wiring from the block's own extraction (doc/sizing.md).
    * - DR11
      - Off bench at ss_cold. The true VDD current is 6 to 13 pA, under ngspice's default abstol.
      - low

@@ -134,3 +134,28 @@ def test_hand_alpha_of_one_node(tmp_path):
     assert node.cp / c == pytest.approx(51 / 2010, rel=1e-3)
     assert node.other_coupling == pytest.approx(4.5e-15, rel=1e-3)
     assert plates["CK1"] / c == pytest.approx(50 / 2010, rel=1e-3)
+
+
+# THE BLOCK'S EXTRACTION
+def test_block_wiring_by_hand():
+    block = alpha.read_block(ROOT / alpha.BLOCK)
+    found = alpha.block_wiring(CASES / "block.spice", block, ["CK1", "CK2"])
+    # N1: 20 fF + 5 fF to the supplies, 7 fF to CK2; CK1: 30 fF to VSS, 3 fF to N2
+    assert found["N1"] == pytest.approx((25e-15, 7e-15))
+    assert found["CK1"] == pytest.approx((30e-15, 3e-15))
+    assert found["N2"] == pytest.approx((12e-15, 3e-15))
+    assert found["VOUT"] == pytest.approx((16e-15, 0.0))
+
+
+def test_block_wiring_needs_every_node(tmp_path):
+    text = (CASES / "block.spice").read_text().replace("C3 n2 VSS 12f\n", "").replace("C7 ck1 n2 3f\n", "")
+    (tmp_path / "block.spice").write_text(text)
+    with pytest.raises(alpha.AlphaError, match="no extracted capacitance on N2"):
+        alpha.block_wiring(tmp_path / "block.spice", alpha.read_block(ROOT / alpha.BLOCK), ["CK1", "CK2"])
+
+
+def test_block_wiring_of_another_cell_fails(tmp_path):
+    text = (CASES / "block.spice").read_text().replace(".subckt dickson_pump", ".subckt nokit_pump")
+    (tmp_path / "block.spice").write_text(text)
+    with pytest.raises(alpha.AlphaError, match="not dickson_pump"):
+        alpha.block_wiring(tmp_path / "block.spice", alpha.read_block(ROOT / alpha.BLOCK), ["CK1"])

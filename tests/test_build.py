@@ -10,7 +10,7 @@ from pumpgen.layout.technology import RuleError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "sizing"
 DESIGNS = sorted((ROOT / "design").glob("*.yaml"))
-LAYOUTS = [path for path in DESIGNS if sizing.read(path)["kind"] in build.GENERATORS]  # a block has no layout yet
+LAYOUTS = [path for path in DESIGNS if sizing.read(path)["kind"] in build.GENERATORS or "floorplan" in sizing.read(path)]
 STAGE_PORTS = ["IN", "OUT", "G", "PD", "PDS", "PU", "WELL", "VSS"]
 PORTS = {"stage1": STAGE_PORTS, "output_stage": STAGE_PORTS, "stage2": [*STAGE_PORTS[:6], "CG", *STAGE_PORTS[6:]]}
 LABELS = {tech.gds_layer(metal, "label"): metal for metal in tech.METALS}
@@ -80,6 +80,10 @@ def test_port_labels(built, path):
     found_sizing = sizing.read(path)
     if found_sizing["kind"] == "row":
         ports = found_sizing["ports"]
+    elif found_sizing["kind"] == "block":
+        # Every trunk is labelled, so that the extracted block keeps the net names that its benches probe
+        entries = [*found_sizing["instances"].values(), *(found_sizing.get("devices") or {}).values()]
+        ports = {net for entry in entries for net in entry["nets"]} | set(found_sizing["ports"])
     else:
         ports = ["TOP", "BOT"] if found_sizing["kind"] == "cap_array" else PORTS[path.stem]
     assert sorted(text for text, _, _, _ in found) == sorted(ports)

@@ -134,7 +134,8 @@ def test_shared_bus_track_refuses_overlap(tmp_path):
 
 def test_shared_bus_track_saves_height(tmp_path):
     alone = layout_of(toy_with(tmp_path, "buses: [VSS, VDD, EN, A, Y, VDDL, ENB]\n"))
-    shared = layout_of(toy_with(tmp_path, "buses: [VSS, VDD, [EN, A], VDDL, ENB, Y]\n"))
+    # A port runs on to the right edge, so only a net that ends left of it can share its track
+    shared = layout_of(toy_with(tmp_path, "buses: [VSS, VDD, [VDDL, EN], A, Y, ENB]\n"))
     assert shared.top_cell().dbbox().height() < alone.top_cell().dbbox().height()
 
 

@@ -62,9 +62,10 @@ def test_stage1_values():
     }
 
 
-def test_cap_stage_values():
-    found = sizing.read(ROOT / "design" / "cap_stage.yaml")
-    assert found == {"cell": "cap_stage", "kind": "cap_array", "unit": 36500, "gap": 600, "columns": 2, "rows": 2}
+@pytest.mark.parametrize("cell", ["cap_stage1", "cap_stage2"])
+def test_cap_stage_values(cell):
+    found = sizing.read(ROOT / "design" / f"{cell}.yaml")
+    assert found == {"cell": cell, "kind": "cap_array", "unit": 36500, "gap": 600, "columns": 2, "rows": 2}
 
 
 def test_rules_in_nm():

@@ -189,6 +189,10 @@ def row(cell, ports, sizes_nm, rules=None, sections=None, buses=None):
     reach["VSS"].append(x)
 
     # 6. BUSES AND PORTS
+    # Every port runs on to the cell's right edge, where the block reaches it
+    edge = spans[used[-1]][2] + 2
+    for port in ports:
+        reach[port].append(edge)
     for track in tracks:
         extents = sorted((min(reach[net]), max(max(reach[net]), min(reach[net]) + 1), net) for net in track if reach[net])
         for (_, high, net), (low, _, other) in zip(extents, extents[1:]):

@@ -8,7 +8,7 @@ from pumpgen.layout.rings import SUBSTRATE_RING
 from pumpgen.layout.technology import PITCH
 from pumpgen.netlist import circuits
 
-BUS_ORDER = ["G", "IN", "OUT", "WELL", "PU", "PD", "PDS", "CG", "CAS"]
+BUS_ORDER = ["G", "OUT", "WELL", "IN", "PU", "PD", "PDS", "CG", "CAS"]
 
 
 def stage(cell, diode, sizes_nm, rules=None):
@@ -77,7 +77,8 @@ def stage(cell, diode, sizes_nm, rules=None):
 
     # 5. BUSES AND PORTS
     reach["WELL"].append(-1)
-    draw_buses(design, m3m2, buses, reach, circuits.stage_ports(extras), name)
+    port_edge = pmos_columns + SUBSTRATE_RING + nmos_columns + 2
+    draw_buses(design, m3m2, buses, reach, circuits.stage_ports(extras), name, port_edge)
     design.append(m1m2.via(mn=[-1, buses["WELL"]]))
     left = -SUBSTRATE_RING * PITCH + PITCH // 2
     half = tech.metal_width("Metal1") // 2

@@ -400,9 +400,19 @@ class Estimate:
     nodes: dict
     plates: dict  # plate net to bottom-plate capacitance
     frequency: float
+    block: dict = None  # from the block's extraction, net to (capacitance to the supplies, to other nets)
+    plate_wiring: dict = None  # the arrays' own extracted bottom-plate wiring, which the block's replaces
 
     def alpha(self, node):
         return self.nodes[node].cp / self.c
+
+    def alpha_block(self, node):
+        """alpha with the block's extracted wiring in place of the cells' own."""
+        found = self.nodes[node]
+        return (found.cp - found.wiring + self.block[node][0]) / self.c
+
+    def plate_block(self, plate):
+        return self.plates[plate] - self.plate_wiring[plate] + self.block[plate][0]
 
     def alpha_b(self, plate):
         return self.plates[plate] / self.c
@@ -531,7 +541,22 @@ def collect(block, netlists, copies, currents, wells, sources, levels):
     return nodes, plates
 
 
-def estimate(corner, frequency, block_path=BLOCK, extracted=EXTRACTED, gds=GDS, out=OUT, vd=VD):
+def block_wiring(path, block, plates):
+    """Each pump node's and plate's extracted capacitance in the whole block: to the supplies, and to other nets."""
+    netlist = read_netlist(path, "dickson_pump")
+    nets = {net.lower(): net for each in block.instances for net in each.nets.values()}
+    nets.update({net: net for each in block.instances for net in each.nets.values()})
+    drawn = wiring(netlist, nets, "dickson_pump")
+    found = {}
+    for net in [*block.chain[1:], *plates]:
+        if not any(net in pair for pair in drawn):
+            raise AlphaError(f"{path}: no extracted capacitance on {net}")
+        to_supplies = supply_wiring(drawn, net)
+        found[net] = (to_supplies, sum(value for pair, value in drawn.items() if net in pair) - to_supplies)
+    return found
+
+
+def estimate(corner, frequency, block_path=BLOCK, extracted=EXTRACTED, gds=GDS, out=OUT, vd=VD, whole=None):
     block = read_block(block_path)
     chain = block.chain
     netlists = {each.name: read_cell(extracted, each.cell, list(each.nets)) for each in block.instances
@@ -571,25 +596,39 @@ def estimate(corner, frequency, block_path=BLOCK, extracted=EXTRACTED, gds=GDS, 
     cout = capacitances(next(copy for copy in copies if copy.name == f"{output.name}_TOP"), currents)["BOT"]
     fringe = wiring(netlists[array.name], {"TOP": "TOP", "BOT": "BOT"}, array.name).get(("BOT", "TOP"), 0.0)
     units = len(cmim_units(netlists[array.name]))
-    return Estimate(corner, c, (c - fringe) / units, units, fringe, cout, nodes, plates, frequency)
+    found = Estimate(corner, c, (c - fringe) / units, units, fringe, cout, nodes, plates, frequency)
+    if whole is not None:
+        found.block = block_wiring(whole, block, plates)
+        for each in block.arrays():
+            if each.nets["BOT"] in SUPPLIES:
+                # The output array's own plate fringe is part of Cout, as in the cells' figures
+                fringe_out = wiring(netlists[each.name], {"TOP": "TOP", "BOT": "BOT"}, each.name).get(("BOT", "TOP"), 0.0)
+                to_supplies, to_nets = found.block[each.nets["TOP"]]
+                found.block[each.nets["TOP"]] = (to_supplies - fringe_out, to_nets)
+        found.plate_wiring = {each.nets["BOT"]: supply_wiring(wiring(netlists[each.name], {"TOP": "TOP", "BOT": "BOT"},
+                                                                     each.name), "BOT")
+                              for each in block.arrays() if each.nets["BOT"] in plates}
+    return found
 
 
 # PREDICTION
-def predict(found, vd=VD):
-    """The sizing form and the model's efficiency with a large output capacitor, at the estimate's clock."""
+def predict(found, vd=VD, whole=False):
+    """The sizing form and the model's efficiency with a large output capacitor, at the estimate's clock; whole takes
+    the alphas from the block's extraction."""
     import sympy
 
     stage_nodes = list(found.nodes)[:-1]
     stages = len(stage_nodes)
     vdd, frequency, c = found.corner["vdd"], found.frequency, found.c
-    alpha = sum(found.alpha(node) for node in stage_nodes) / stages
+    alpha = sum((found.alpha_block if whole else found.alpha)(node) for node in stage_nodes) / stages
     beta = vd / vdd
     x = ILOAD / (2 * frequency) / (c * vdd)
     drop = analysis.sizing_drop(stages, ILOAD, frequency, c, alpha * c)
     vout = (stages + 1) * (vdd - vd) - stages * alpha / (1 + alpha) * vdd - drop
     model = analysis.predict(stages, alpha, beta, x, vdd=vdd, output=sympy.oo)
     pin = model["input_energy"] * c * vdd ** 2 * frequency
-    plates = sum(found.plates.values()) * vdd ** 2 * frequency
+    plates = sum(found.plate_block(plate) if whole else found.plates[plate] for plate in found.plates) \
+        * vdd ** 2 * frequency
     return {"alpha": alpha, "beta": beta, "x": x, "drop": drop, "vout": vout, "efficiency": model["efficiency"],
             "pin": pin, "plates": plates}
 
@@ -618,6 +657,17 @@ def report(found):
     lines += ["", f"{'plate':5} {'Cb fF':>7} {'alpha_b':>8}"]
     for plate, value in found.plates.items():
         lines.append(f"{plate:5} {value * 1e15:7.1f} {found.alpha_b(plate):8.4f}")
+    if found.block is not None:
+        lines += ["", "From the block's extraction, which also holds the wiring between the cells:",
+                  f"{'net':5} {'cells fF':>8} {'block fF':>8} {'alpha':>7} {'block':>7} {'to nets':>8}"]
+        for node in found.nodes.values():
+            lines.append(f"{node.name:5} {_ff(node.wiring, 8)} {_ff(found.block[node.name][0], 8)}"
+                         f" {found.alpha(node.name):7.4f} {found.alpha_block(node.name):7.4f}"
+                         f" {_ff(found.block[node.name][1], 8)}")
+        for plate, value in found.plates.items():
+            lines.append(f"{plate:5} {_ff(found.plate_wiring[plate], 8)} {_ff(found.block[plate][0], 8)}"
+                         f" {found.alpha_b(plate):7.4f} {found.plate_block(plate) / found.c:7.4f}"
+                         f" {_ff(found.block[plate][1], 8)}")
     return "\n".join(lines)
 
 
@@ -631,11 +681,11 @@ to nodes, to gates: coupling to the other pump nodes and to gates, gate phases a
 Cb: extracted bottom plate to substrate of the stage array; the clock driver's own output is not in it."""
 
 
-def prediction_table(results, vd=VD):
+def prediction_table(results, vd=VD, whole=False):
     lines = [f"{'corner':8} {'f MHz':>6} {'C pF':>6} {'alpha':>7} {'beta':>6} {'drop V':>7} {'Vout V':>7}"
              f" {'eff %':>6} {'Pin uW':>7} {'plates uW':>9}"]
     for found in results:
-        value = predict(found, vd)
+        value = predict(found, vd, whole)
         lines.append(f"{found.corner['name']:8} {found.frequency / 1e6:6.2f} {found.c * 1e12:6.3f}"
                      f" {value['alpha']:7.4f} {value['beta']:6.4f} {value['drop']:7.3f} {value['vout']:7.3f}"
                      f" {100 * value['efficiency']:6.1f} {value['pin'] * 1e6:7.1f} {value['plates'] * 1e6:9.2f}")
@@ -663,6 +713,7 @@ def main(argv=None):
     parser.add_argument("--gds", default=GDS)
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--out", default=OUT)
+    parser.add_argument("--whole", metavar="NETLIST", help="the block's own extraction, whose wiring replaces the cells'")
     args = parser.parse_args(argv)
     try:
         known = corners(args.limits)
@@ -674,7 +725,8 @@ def main(argv=None):
         vd = args.vd / 1e3
         with ThreadPoolExecutor(max_workers=len(names)) as pool:
             results = list(pool.map(lambda name: estimate(known[name], clocks.get(name, args.default_clock * 1e6),
-                                                          args.block, args.extracted, args.gds, args.out, vd), names))
+                                                          args.block, args.extracted, args.gds, args.out, vd, args.whole),
+                                    names))
     except (AlphaError, tech.TechError) as error:
         print(f"alpha: {error}", file=sys.stderr)
         return 1
@@ -686,6 +738,10 @@ def main(argv=None):
         print(f"Sizing form with Vd = {vd * 1e3:g} mV, alpha the mean of the stage nodes, model efficiency with the "
               f"mean output and a large output capacitor; plates is 2*Cb*Vdd^2*f, outside the model.")
         print(prediction_table(results, vd))
+        if args.whole:
+            print()
+            print("The same with the alphas and Cb from the block's extraction:")
+            print(prediction_table(results, vd, whole=True))
     return 0
 
 

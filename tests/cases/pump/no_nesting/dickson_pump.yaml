@@ -14,8 +14,8 @@ instances:
   output: {cell: output_stage, nets: [N2, VOUT, GATE3, BOOT, N1, PU3, WELL3, VSS]}
 
   # CAPACITORS
-  cap1: {cell: cap_stage, nets: [N1, CK1]}
-  cap2: {cell: cap_stage, nets: [N2, CK2]}
+  cap1: {cell: cap_stage1, nets: [N1, CK1]}
+  cap2: {cell: cap_stage2, nets: [N2, CK2]}
   cap_output: {cell: cap_output, nets: [VOUT, VSS]}
 devices:
   # LIFT

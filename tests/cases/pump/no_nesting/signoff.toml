@@ -1,7 +1,7 @@
 include = "signoff/dickson_pump.limits.toml"
 
 [library]
-cells = ["stage1", "stage2", "output_stage", "cap_stage", "cap_output", "oscillator", "clock_driver"]
+cells = ["stage1", "stage2", "output_stage", "cap_stage1", "cap_stage2", "cap_output", "oscillator", "clock_driver"]
 layout = "build/gds/{cell}.gds"
 schematic = "cells/{cell}.spice"
 

@@ -1,1 +1,0 @@
-../../../../design/cap_stage.yaml

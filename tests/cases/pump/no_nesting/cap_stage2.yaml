@@ -1,0 +1,1 @@
+../../../../design/cap_stage2.yaml

@@ -38,15 +38,19 @@ rules/own_rules.py measures two of the kit's rules as SG13G2 Layout Rules states
 | stage1 | design/stage1.yaml | charge-transfer stage for N1, with an sg13_hv_nmos parallel diode |
 | stage2 | design/stage2.yaml | the stage for N2, with an sg13_hv_pmos parallel diode in the switch's well, a lift, a hold pull-up and a cascoded pull-down |
 | output_stage | design/output_stage.yaml | the output switch onto VOUT, as stage2 without the cascode |
-| cap_stage | design/cap_stage.yaml | 2 x 2 array of 36.5 um cap_cmim units (about 8 pF), bottom plate BOT on Metal5, top plate TOP on TopMetal1 |
+| cap_stage1, cap_stage2 | design/cap_stage1.yaml, design/cap_stage2.yaml | 2 x 2 array of 36.5 um cap_cmim units (about 8 pF) for N1 and for N2, bottom plate BOT on Metal5, top plate TOP on TopMetal1 |
 | cap_output | design/cap_output.yaml | 3 x 2 array of the same units (about 12 pF) for VOUT |
 | oscillator | design/oscillator.yaml | five current-starved sg13_lv stages on a beta-multiplier bias, with an sg13_hv sensed output, behind an sg13_hv_pmos header that EN turns on |
 | clock_driver | design/clock_driver.yaml | plate-gated latches, sg13_lv plate stages CK1 and CK2 behind an sg13_hv header, gate phases G1 and G2 sensed inside them, hold-downs for EN low |
-| dickson_pump | design/dickson_pump.yaml | the block with both clock cells, the three stages, the capacitor arrays and the lift and bootstrap capacitors, as a schematic until its layout exists |
+| dickson_pump | design/dickson_pump.yaml | the block with both clock cells, the three stages, the capacitor arrays and the lift and bootstrap capacitors, drawn by pumpgen/layout/block.py from the cells' layouts |
 
 Every stage has an sg13_hv_pmos switch with a well-switch pair and a pull-up in its own NWell inside an n+ ring, and an sg13_hv_nmos pull-down, all inside a p+ substrate ring. Its ports are IN, OUT, G (the switch gate), PD and PDS (gate and source of the pull-down), PU (the pull-up's gate), CG (the cascode's gate, stage2 only), WELL and VSS. Each pull-up is driven by the gate phase of its own pull-down. In stage1 PU is G2 itself. In stage2 and the output stage PU sits at the stage output while the switch conducts, held there by the lift device, and a lift capacitor drops it by about 0.9 VDD when the gate phase ends. The hold pull-up, gated from IN, keeps the switch off once OUT is above IN even if PU has lost its level.
 
 The clock cells are row cells (kind `row`). Each oxide gets a section with a PMOS row in its own NWell over an NMOS row, and the Metal2 buses run between the rows. doc/clock.md gives their design and results, and doc/sizing.md the stage capacitor and the parasitics.
+
+## Block layout
+
+pumpgen/layout/block.py draws `dickson_pump` from the layouts of its cells, as `floorplan:` in design/dickson_pump.yaml places them. The clock cells form a row under a strip of Metal4 trunks, one for each block net, and the stages and the block's own transistors (the row cell dickson_pump_devices) form a row over it. Every cell port leaves on its Metal2 bus at the cell's right side and steps onto a Metal3 column beside the cell, which runs to its net's trunk. The capacitor arrays lie over both rows, because the cells use Metal3 at most. Each array brings its Metal5 plate down to its trunk through a Via4, and its TopMetal1 plate out on a tab to a Metal5 island over its trunk. VDD, VSS, EN and VOUT are labelled on their trunks in the top cell.
 
 ## Block benches
 
@@ -54,12 +58,12 @@ The block's benches are written from its sizing by `.venv/bin/python -m pumpgen.
 
 | bench | set-up | figures |
 |---|---|---|
-| benches/load.sp | EN high, every pump node started from benches/load_start.yaml, 20 uA and 10 pF, 3 us | vout_v, ripple_mv, efficiency_pct, pin_uw, pin_dc_uw, pout_uw, freq_mhz, qrev_pc, toff_margin_ns and well_mv, the last three also per switch |
+| benches/load.sp | EN high, every pump node started from benches/load_start.yaml, 20 uA and 10 pF, 4 us | vout_v, ripple_mv, efficiency_pct, pin_uw, pin_dc_uw, pout_uw, freq_mhz, qrev_pc, toff_margin_ns and well_mv, the last three also per switch |
 | benches/startup.sp | every node at 0 V (uic), VDD ramped in 10 ns, EN rising at 100 ns | t_on_us |
 | benches/off.sp | operating point with EN low and no load | ivdd_na, positive when VDD delivers power |
 | benches/light.sp | as start-up with 1 uA, 6 us | vstress_v, vout_peak_v |
 
-The post scripts benches/load_figures.py, startup_figures.py and light_figures.py run with the venv's python, because they read the sizing files. Each checks every pump node's first sample against its deck's .ic within 10 mV, and the load bench fails when VOUT moves more than a tenth of its ripple between the first and last period of its window. `.venv/bin/python -m pumpgen.netlist.benches fit SS_RUN TT_RUN FF_RUN` refits benches/load_start.yaml from signoff's load run folders at the three supplies after a change that moves the steady state.
+signoff runs the block's rows on its extracted netlist, which is flat, with its devices renumbered and split into fingers. The load and light benches therefore run through benches/block_run.py, a command bench that includes the corner's header and the netlist that signoff gives it, and on a flat netlist finds the fingers of each switch by kind, gate and channel nets. It saves their currents and the inner nets under the names that the extraction gives them (xstage2_cas for xstage2.cas), then writes the waves back under the schematic's names, the fingers summed, so that the post scripts read the same vectors on either netlist. The post scripts benches/load_figures.py, startup_figures.py and light_figures.py run with the venv's python, because they read the sizing files. Each checks every pump node's first sample against its deck's .ic within 10 mV, and the load bench fails when VOUT moves more than a tenth of its ripple between the first and last period of its window. `.venv/bin/python -m pumpgen.netlist.benches fit SS_RUN TT_RUN FF_RUN` refits benches/load_start.yaml from signoff's load run folders at the three supplies after a change that moves the steady state.
 
 Two configurations under tests/cases/pump run the same benches on other netlists with `signoff sim`. extracted_clock/signoff.toml puts the clock cells as `signoff extract` writes them in place of their schematics, and no_nesting/signoff.toml takes a block whose pull-downs and lifts sit on the plates instead of the gate phases, whose decks and schematic are written into build/cases/no_nesting by pumpgen.netlist.benches --block and pumpgen.netlist.build --design.
 
@@ -77,7 +81,7 @@ Each ngspice run has a folder of its own under build/analysis and one thread, an
 
 pumpgen/measure/power.py gives every power figure as a time-step weighted integral over a whole number of clock periods.
 
-`.venv/bin/python -m pumpgen.model.alpha` prints each pump node's parasitic capacitance and alpha, and each plate's alpha_b, from the cells that `signoff extract signoff/dickson_pump.toml` writes to build/extracted and the kit's NWell junction, which the extraction lacks. With `--clock CORNER=MHZ` for every corner it also prints the analysis prediction of VOUT. doc/sizing.md gives the results.
+`.venv/bin/python -m pumpgen.model.alpha` prints each pump node's parasitic capacitance and alpha, and each plate's alpha_b, from the cells that `signoff extract signoff/dickson_pump.toml` writes to build/extracted and the kit's NWell junction, which the extraction lacks. With `--clock CORNER=MHZ` for every corner it also prints the analysis prediction of VOUT. With `--whole build/extracted/dickson_pump.spice` it also takes each node's and plate's wiring from the block's own extraction, which holds the wiring between the cells, and prints the prediction with those alphas as well. doc/sizing.md gives the results.
 
 ## Tools
 
