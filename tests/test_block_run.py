@@ -1,4 +1,7 @@
 import importlib.util
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -70,3 +73,19 @@ def test_switch_of_the_block_found_in_a_flat_netlist(tmp_path):
 def test_unknown_stage_device_fails():
     with pytest.raises(flat.FlatError, match="no device"):
         block_run.schematic_device("design/dickson_pump.yaml", "stage1", "nokit_switch")
+
+
+def test_run_without_signoff_environment_fails():
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "block_run.py"), "benches/load.sp", "true"],
+                            cwd=ROOT, env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR not set" in result.stderr
+
+
+def test_run_with_a_missing_deck_fails(tmp_path):
+    env = {**os.environ, "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path)}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "block_run.py"), "benches/nokit.sp", "true"],
+                            cwd=ROOT, env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no deck" in result.stderr
