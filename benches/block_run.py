@@ -10,13 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pumpgen.netlist import benches as decks  # noqa: E402
 from pumpgen.netlist import circuits, flat, sizing  # noqa: E402
 from pumpgen.measure import stress  # noqa: E402
+from pumpgen.model import spice  # noqa: E402
 
 CELL = "dickson_pump"
 CURRENT = re.compile(r"@n\.xdut\.x(\w+?)\.xm(\w+)\.n(\w+)\[ids\]")
 INNER = re.compile(r"v\(xdut\.x\w+\.\w+\)")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                     r"unable to find definition|could not find a valid modelname", re.I | re.M)
-OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+HANG = 1800  # s, the time that signoff gives one run
 
 
 def schematic_device(block, instance, device):
@@ -92,22 +93,18 @@ def main():
               if os.environ.get("SIGNOFF_" + name)]
     names = {}
     try:
-        if flat.is_flat(netlist, CELL):
-            names = flat_names(body, decks.BLOCK, flat.read(netlist, CELL))
+        devices = flat.flat_devices(netlist, CELL)
+        if devices is not None:
+            names = flat_names(body, decks.BLOCK, devices)
             body = rewrite(body, names)
     except (flat.FlatError, sizing.SizingError) as error:
         sys.exit(f"block_run: {error}")
-    (folder / "run.sp").write_text("\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", *params,
-                                              f".include {netlist}", body]))
-    osdi = sorted(OSDI.glob("*.osdi"))
-    if not osdi:
-        sys.exit(f"block_run: no compiled models in {OSDI}")
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] +
-                                                 [f"osdi {path}" for path in osdi]) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=folder,
-                            env={**os.environ, "PDK": "ihp-sg13g2"})
-    log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
-    if result.returncode or ERRORS.search(log):
+    text = "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", *params, f".include {netlist}", body])
+    try:
+        result = spice.run(text, folder, "run.sp", "run.log", HANG, kit=True)
+    except spice.SpiceError as error:
+        sys.exit(f"block_run: {error}")
+    if result.returncode or ERRORS.search(result.stdout + result.stderr):
         sys.exit(f"block_run: ngspice failed on {folder / 'run.sp'} (exit {result.returncode}), see run.log")
 
     # Waves back under the schematic's names, so the figures read the same on either netlist

@@ -21,8 +21,8 @@ def test_reads_transistors_and_skips_parasitics():
 
 
 def test_hierarchical_netlist_is_not_flat():
-    assert flat.is_flat(CASES / "pump.spice", CELL)
-    assert not flat.is_flat(CASES / "hierarchical.spice", CELL)
+    assert [device.name for device in flat.flat_devices(CASES / "pump.spice", CELL)] == ["x0", "x1", "x2", "x4"]
+    assert flat.flat_devices(CASES / "hierarchical.spice", CELL) is None
 
 
 @pytest.mark.parametrize("case, message", [("garbled.spice", "can.t read"), ("unended.spice", "no complete"),

@@ -2,9 +2,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from pumpgen.layout.devices import ALL_KINDS
 from pumpgen.model import alpha
-
-MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 
 
 class FlatError(Exception):
@@ -29,7 +28,7 @@ def read(path, cell):
     for name, nets, kind, values in netlist.devices:
         if kind == "cap_cmim":
             continue
-        if kind not in MOS:
+        if kind not in ALL_KINDS:
             raise FlatError(f"{path}: {name} is an instance of {kind}, so the netlist is not flat")
         if len(nets) != 4 or "w" not in values:
             raise FlatError(f"{path}: {name} needs four terminals and a width")
@@ -39,20 +38,19 @@ def read(path, cell):
     return devices
 
 
-def is_flat(path, cell):
-    """Whether the netlist is the block's extraction, one subcircuit holding its devices, rather than its schematic."""
+def flat_devices(path, cell):
+    """The block's devices when the netlist is its extraction, one subcircuit holding them; None for its schematic."""
     path = Path(path)
     if not path.is_file():
         raise FlatError(f"{path}: no such netlist")
     if sum(line.lower().startswith(".subckt") for line in path.read_text().splitlines()) > 1:
-        return False
+        return None
     try:
-        read(path, cell)
+        return read(path, cell)
     except FlatError as error:
         if "not flat" in str(error):
-            return False
+            return None
         raise
-    return True
 
 
 def fingers(devices, kind, drain, gate, source, width):

@@ -7,7 +7,7 @@ Run on 2026-12-24 with signoff 1.6c and ngspice 45, one thread a run, on the wor
 | run | command | wall time |
 |---|---|---|
 | A | `signoff run signoff/dickson_pump.toml` | 11 min 10 s on 8 cores (user time 62 min) |
-| B | `bash .ci/run` on a clean clone of 5239cde with ../shared beside it, HOME empty | 13 min 14 s on 8 cores (user time 69 min), signoff 628 s |
+| B | `bash .ci/run` on a clean clone of 5239cde, HOME empty | 13 min 14 s on 8 cores (user time 69 min), signoff 628 s |
 | C | the same on a clean clone of d79bc40 under `taskset -c 0,1` | 41 min 8 s on 2 cores, signoff 2278 s |
 
 Runs B and C both ended CI PASS with SIGNOFF OPEN, every failing item listed. Run C holds CI to 2 cores as the CI machine has, and ends within its 60 minutes. Run A builds nothing. Every cell and the block were built by `make build` from design/ of the same commit. Its drc, lvs and pex pass for every cell and for dickson_pump, and the half-capacitor fault is caught (below).
