@@ -14,11 +14,14 @@ ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "clock"
 VDD = 1.2
 FIGURES = ["freq_mhz", "period_ns", "dead_min_ns", "dead_max_pct", "nest_min_ns", "nest_on_min_ns",
-           "nest_off_min_ns", "edge_max_ns", "t_start_ns"]
+           "nest_off_min_ns", "gate_missing", "edge_max_ns", "t_start_ns"]
+NEST_FIGURES = ["nest_min_ns", "nest_on_min_ns", "nest_off_min_ns"]
 OWN_FIGURES = ["pvdd_window_uw", "own_uw"]
 SHAPE = {"dead12": 2.0, "dead21": 2.0, "on1": 1.0, "off1": 0.7, "on2": 1.0, "off2": 0.7,
-         "ck1_rise": 1.0, "ck1_fall": 1.0, "ck2_rise": 1.0, "ck2_fall": 1.0, "ck1_swing": 1.0}
+         "ck1_rise": 1.0, "ck1_fall": 1.0, "ck2_rise": 1.0, "ck2_fall": 1.0, "ck1_swing": 1.0, "g1_swing": 1.0,
+         "g2_swing": 1.0}
 FIRST, LAST = 4, 10  # first and last whole period in the window of a 12-period clock
+WINDOW = LAST - FIRST + 1  # pulses of each plate in that window
 PLATE_PF = 16.1  # both plates of the bench, 8 pF and 0.05 pF of wiring each
 
 
@@ -46,8 +49,8 @@ def clock(periods=12, period=50.0, lead=20.0, enable=100.0, gate_edge=0.5, **cha
 
         pulse("ck1", ck1_on, ck1_on + high, value["ck1_rise"], value["ck1_fall"], value["ck1_swing"])
         pulse("ck2", ck2_on, ck2_on + high, value["ck2_rise"], value["ck2_fall"])
-        pulse("g1", ck1_top[0] + value["on1"], ck1_top[1] - value["off1"], gate_edge, gate_edge)
-        pulse("g2", ck2_top[0] + value["on2"], ck2_top[1] - value["off2"], gate_edge, gate_edge)
+        pulse("g1", ck1_top[0] + value["on1"], ck1_top[1] - value["off1"], gate_edge, gate_edge, value["g1_swing"])
+        pulse("g2", ck2_top[0] + value["on2"], ck2_top[1] - value["off2"], gate_edge, gate_edge, value["g2_swing"])
 
     end = enable + lead + (periods + 0.5) * period
 
@@ -63,8 +66,8 @@ def clock(periods=12, period=50.0, lead=20.0, enable=100.0, gate_edge=0.5, **cha
     return waves
 
 
-def once(name, value, index):
-    values = np.full(12, SHAPE[name])
+def once(name, value, index, periods=12):
+    values = np.full(periods, SHAPE[name])
     values[index] = value
     return values
 
@@ -108,6 +111,7 @@ def test_hand_values():
                 "nest_off_min_ns": 0.7, "edge_max_ns": 0.8, "t_start_ns": 20.8}
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, abs=1e-6), name
+    assert found["gate_missing"] == 0 and isinstance(found["gate_missing"], int)
 
 
 def test_hand_values_unequal_edges():
@@ -115,8 +119,8 @@ def test_hand_values_unequal_edges():
     found = figures(period=40, ck1_rise=0.5, ck1_fall=1.5, ck2_rise=1.0, ck2_fall=2.0, dead12=1.5, dead21=3.0,
                     on1=0.6, off1=0.9, on2=1.1, off2=0.8, lead=10)
     expected = {"freq_mhz": 25.0, "period_ns": 40.0, "dead_min_ns": 1.5, "dead_max_pct": 7.5,
-                "nest_min_ns": 0.6, "nest_on_min_ns": 0.6, "nest_off_min_ns": 0.8, "edge_max_ns": 1.6,
-                "t_start_ns": 10.4}
+                "nest_min_ns": 0.6, "nest_on_min_ns": 0.6, "nest_off_min_ns": 0.8, "gate_missing": 0,
+                "edge_max_ns": 1.6, "t_start_ns": 10.4}
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, abs=1e-6), name
 
@@ -226,6 +230,7 @@ def test_gate_overlaps_plate_edge(name, figure):
     found = figures(**{name: -0.3})
     assert found[figure] == pytest.approx(-0.3, abs=1e-6)
     assert found["nest_min_ns"] == pytest.approx(-0.3, abs=1e-6)
+    assert found["gate_missing"] == WINDOW
 
 
 def test_gate_glitch_outside_plate():
@@ -237,6 +242,71 @@ def test_gate_glitch_outside_plate():
     found = clock_figures.measure(waves, VDD)
     assert found["nest_off_min_ns"] == pytest.approx(-4.8, abs=0.05)
     assert found["nest_on_min_ns"] == pytest.approx(1.0, abs=1e-6)
+    assert found["gate_missing"] == 0
+
+
+# GATE PHASE MISSING
+@pytest.mark.parametrize("name, index, missing", [("g1_swing", FIRST - 1, 0), ("g1_swing", FIRST, 1),
+                                                  ("g1_swing", LAST, 1), ("g1_swing", LAST + 1, 0),
+                                                  ("g2_swing", FIRST - 1, 0), ("g2_swing", FIRST, 1),
+                                                  ("g2_swing", LAST, 1), ("g2_swing", LAST + 1, 0)])
+def test_gate_pulse_removed(name, index, missing):
+    found = figures(**{name: once(name, 0.0, index)})
+    assert found["gate_missing"] == missing
+    assert found["nest_min_ns"] == pytest.approx(0.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("swing, missing", [(0.89, 1), (0.91, 0)])
+@pytest.mark.parametrize("name", ["g1_swing", "g2_swing"])
+def test_gate_peak_limit(name, swing, missing):
+    found = figures(**{name: once(name, swing, FIRST + 2)})
+    assert found["gate_missing"] == missing
+    assert list(found) == FIGURES
+
+
+@pytest.mark.parametrize("margin, missing", [(-0.01, 1), (0.01, 0)])
+@pytest.mark.parametrize("name", ["on1", "off1", "on2", "off2"])
+def test_gate_inside_plate_limit(name, margin, missing):
+    found = figures(**{name: once(name, margin, FIRST + 3)})
+    assert found["gate_missing"] == missing
+    assert found["nest_min_ns"] == pytest.approx(margin, abs=1e-6)
+
+
+@pytest.mark.parametrize("level", [0.0, 0.8e-3])
+@pytest.mark.parametrize("flat, changes", [("g1", {"on1": 0.3, "off1": 0.2, "on2": 0.6, "off2": 0.9}),
+                                           ("g2", {"on1": 0.6, "off1": 0.9, "on2": 0.3, "off2": 0.2})])
+def test_gate_never_crosses(flat, changes, level):
+    # The flat gate's margins would be the least, so the nest figures show which gate gave them
+    waves = clock(**changes)
+    waves[flat] = np.full_like(waves[flat], level)
+    found = clock_figures.measure(waves, VDD)
+    assert list(found) == FIGURES
+    assert found["gate_missing"] == WINDOW
+    assert found["nest_on_min_ns"] == pytest.approx(0.6, abs=1e-6)
+    assert found["nest_off_min_ns"] == pytest.approx(0.9, abs=1e-6)
+    assert found["nest_min_ns"] == pytest.approx(0.6, abs=1e-6)
+    assert found["freq_mhz"] == pytest.approx(20, rel=1e-9)
+
+
+def test_both_gates_never_cross():
+    found = figures(g1_swing=0.0, g2_swing=0.0)
+    assert list(found) == [name for name in FIGURES if name not in NEST_FIGURES]
+    assert found["gate_missing"] == 2 * WINDOW
+    assert found["dead_min_ns"] == pytest.approx(2.0, abs=1e-6)
+    assert found["edge_max_ns"] == pytest.approx(0.8, abs=1e-6)
+
+
+def test_gate_missing_by_hand():
+    # Ten whole periods. CK2 loses its gate three ways inside the window, and two more gate pulses are
+    # removed outside it.
+    periods = 15
+    found = figures(periods=periods,
+                    g2_swing=np.array([1, 1, 1, 1, 1, 0, 1, 1, 0.85, 1, 1, 1, 1, 1, 0]),
+                    off2=once("off2", -0.2, 12, periods),
+                    g1_swing=once("g1_swing", 0.0, 2, periods))
+    assert found["gate_missing"] == 3
+    assert found["nest_off_min_ns"] == pytest.approx(-0.2, abs=1e-6)
+    assert found["nest_on_min_ns"] == pytest.approx(1.0, abs=1e-6)
 
 
 # CAN'T MEASURE
@@ -246,7 +316,6 @@ def test_too_few_periods():
 
 
 @pytest.mark.parametrize("name, message", [("ck1", "0 whole periods"), ("ck2", "CK2 has 0 rising edges"),
-                                           ("g1", "G1 never rises"), ("g2", "G2 never rises"),
                                            ("en", "EN never rises")])
 def test_never_crosses(name, message):
     waves = clock()
@@ -263,7 +332,16 @@ def test_runt_plate_in_window():
 def test_gate_pulse_missing():
     waves = clock()
     waves["g2"][(waves["time"] > 440e-9) & (waves["time"] < 470e-9)] = 0
-    with pytest.raises(ClockError, match="G2 has no pulse with the CK2 pulse"):
+    found = clock_figures.measure(waves, VDD)
+    assert found["gate_missing"] == 1
+    assert found["nest_min_ns"] == pytest.approx(0.7, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["g1", "g2"])
+def test_gate_never_falls(name):
+    waves = clock()
+    waves[name][waves["time"] > 450e-9] = VDD
+    with pytest.raises(ClockError, match=f"{name.upper()} rises at .* never falls"):
         clock_figures.measure(waves, VDD)
 
 
@@ -300,10 +378,37 @@ def test_post_prints_figures(tmp_path):
     assert [line.split(" = ")[0] for line in lines] == FIGURES + OWN_FIGURES
     found = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
     expected = {"freq_mhz": 25.0, "period_ns": 40.0, "dead_min_ns": 1.5, "dead_max_pct": 5.0,
-                "nest_min_ns": 0.6, "nest_on_min_ns": 0.6, "nest_off_min_ns": 0.7, "edge_max_ns": 1.0,
-                "t_start_ns": 20.8, "pvdd_window_uw": 600.0, "own_uw": 600.0 - 16.1e-12 * 1.44 * 25e6 * 1e6}
+                "nest_min_ns": 0.6, "nest_on_min_ns": 0.6, "nest_off_min_ns": 0.7, "gate_missing": 0,
+                "edge_max_ns": 1.0, "t_start_ns": 20.8, "pvdd_window_uw": 600.0,
+                "own_uw": 600.0 - 16.1e-12 * 1.44 * 25e6 * 1e6}
     for name, value in expected.items():
         assert found[name] == pytest.approx(value, rel=1e-5, abs=1e-5), name
+
+
+@pytest.mark.parametrize("changes, missing", [({"g2_swing": once("g2_swing", 0.0, FIRST + 1)}, 1),
+                                               ({"g2_swing": 0.0}, WINDOW)])
+def test_post_prints_gate_missing(tmp_path, changes, missing):
+    waves = clock(**changes)
+    wrdata(tmp_path / "clock_waves.txt", waves)
+    write_run(tmp_path, waves)
+    run = post(tmp_path)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == FIGURES + OWN_FIGURES
+    assert f"gate_missing = {missing}" in lines
+    assert "nest_min_ns = 0.7" in lines
+
+
+def test_post_both_gates_never_cross(tmp_path):
+    waves = clock(g1_swing=0.0, g2_swing=0.0)
+    wrdata(tmp_path / "clock_waves.txt", waves)
+    write_run(tmp_path, waves)
+    run = post(tmp_path)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == [name for name in FIGURES + OWN_FIGURES
+                                                        if name not in NEST_FIGURES]
+    assert f"gate_missing = {2 * WINDOW}" in lines
 
 
 def failed(run, message):
@@ -459,3 +564,4 @@ def test_run_cut_inside_the_last_plate_fall():
     cut = clock_figures.measure({name: vector[keep] for name, vector in waves.items()}, VDD)
     assert cut["nest_off_min_ns"] == pytest.approx(whole["nest_off_min_ns"], abs=1e-6)
     assert cut["nest_off_min_ns"] == pytest.approx(SHAPE["off2"], abs=0.05)
+    assert cut["gate_missing"] == 0

@@ -129,23 +129,28 @@ def measure(waves, vdd, skip=SKIP, supply=None, plate_load=None):
             dead.append(rising.edge(nearest, True)[0] - falling.edge(middle, False)[1])
 
     # Nesting
-    on, off = [], []
+    on, off, missing = [], [], 0
     for gate, plate in ((g1, ck1), (g2, ck2)):
-        margins = _margins(gate, plate, anchors(plate, True), stop)
+        margins, lost = _nesting(gate, plate, anchors(plate, True), stop)
         on += [margin[0] for margin in margins]
         off += [margin[1] for margin in margins]
+        missing += lost
 
     figures = {
         "freq_mhz": 1e-6 / period,
         "period_ns": period * 1e9,
         "dead_min_ns": min(dead) * 1e9,
         "dead_max_pct": max(dead) / period * 100,
-        "nest_min_ns": min(on + off) * 1e9,
-        "nest_on_min_ns": min(on) * 1e9,
-        "nest_off_min_ns": min(off) * 1e9,
-        "edge_max_ns": edge_max * 1e9,
-        "t_start_ns": (first - enable) * 1e9,
     }
+
+    # Nest figures only with a gate pulse
+    if on:
+        figures["nest_min_ns"] = min(on + off) * 1e9
+        figures["nest_on_min_ns"] = min(on) * 1e9
+        figures["nest_off_min_ns"] = min(off) * 1e9
+    figures["gate_missing"] = missing
+    figures["edge_max_ns"] = edge_max * 1e9
+    figures["t_start_ns"] = (first - enable) * 1e9
     if supply is not None or plate_load is not None:
         pvdd = supply_power(supply, vdd, start, stop)
         figures["pvdd_window_uw"] = pvdd * 1e6
@@ -201,10 +206,10 @@ def _completes(trace, middle):
     return True
 
 
-def _margins(gate, plate, window, stop):
-    rises, falls = gate.rising[LOW], gate.falling[LOW]
-    if not rises.size:
-        raise ClockError(f"{gate.name} never rises through 10 % of VDD")
+def _nesting(gate, plate, window, stop):
+    """Margins of the gate pulses that belong to the window's plate pulses, and how many of those plate pulses
+    hold no gate pulse that reaches 90 % of VDD with both 10 % crossings inside the plate's span above 90 %."""
+    rises, falls, highs = gate.rising[LOW], gate.falling[LOW], gate.rising[HIGH]
     pulses = plate.pulses()
     if not pulses.size:
         raise ClockError(f"{plate.name} has no full-swing pulse")
@@ -212,6 +217,7 @@ def _margins(gate, plate, window, stop):
     # A gate pulse belongs to the plate pulse it overlaps most, or else to the nearest one, so
     # a gate that leads or trails its plate gives a negative margin rather than a whole period.
     margins = {middle: [] for middle in window}
+    carried = set()
     for rise in rises:
         after = np.searchsorted(falls, rise, "right")
         if after == falls.size:
@@ -223,13 +229,17 @@ def _margins(gate, plate, window, stop):
             continue  # past the window, where the run ends before its plate pulse completes
         overlap = np.minimum(fall, pulses[:, 2]) - np.maximum(rise, pulses[:, 1])
         middle, plate_on, plate_off = pulses[np.argmax(overlap)]
-        if middle in margins:
-            margins[middle].append((rise - plate_on, plate_off - fall))
+        if middle not in margins:
+            continue
+        margins[middle].append((rise - plate_on, plate_off - fall))
 
-    empty = [middle for middle, found in margins.items() if not found]
-    if empty:
-        raise ClockError(f"{gate.name} has no pulse with the {plate.name} pulse at {empty[0] * 1e9:.3f} ns")
-    return [margin for found in margins.values() for margin in found]
+        # A pulse inside a plate span overlaps no other pulse of that plate, so it is assigned to its own
+        high = np.searchsorted(highs, rise, "right")
+        if high < highs.size and highs[high] < fall and plate_on <= rise and fall <= plate_off:
+            carried.add(middle)
+
+    found = [margin for pairs in margins.values() for margin in pairs]
+    return found, len(margins) - len(carried)
 
 
 def _check(waves, vdd):
