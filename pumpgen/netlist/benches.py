@@ -210,9 +210,10 @@ def off_deck(block=BLOCK):
     lines += [
         "* The disabled nodes are held only by leakage, and at tt and ss_cold the operating point does not converge",
         "* without a shunt. 1e13 ohm adds 0.13 pA for each node at VDD, under 0.1 nA over the block.",
-        "* On the extracted block at ss_cold the default solver's gmin and source stepping fail and its transient",
-        "* search settles on a false state that sinks 0.73 uA; KLU converges there.",
-        ".options klu abstol=1e-15 rshunt=1e13",
+        "* On the extracted block at ss_cold gmin and source stepping fail within the default 100 iterations, and",
+        "* the transient search then stops while capacitors still charge (0.44 uA with the K = 16 reference).",
+        "* KLU with 1000 iterations converges directly at every corner.",
+        ".options klu abstol=1e-15 rshunt=1e13 itl1=1000",
         "",
         "* With EN low every pump node leaks up to VDD over seconds. Without this guess the tt operating point",
         "* falls back to ngspice's transient search, which stops while the capacitors still charge.",
