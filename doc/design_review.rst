@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work started (DR1 to DR11), and again after the first schematic measurements of
-the block (DR12 to DR22). SR1 comes from a review of the plan and the specification alone, and C1 to C10 from a
-review of the pump core's schematic and code. The findings keep their identifiers, and each row names the test or run
+the block (DR12 to DR22). SR1 comes from a review of the plan and the specification alone, C1 to C10 from a
+review of the pump core's schematic and code, and M1 from mismatch runs at ss_cold. The findings keep their identifiers, and each row names the test or run
 that covers it. A row marked open names the issue that will cover it. Severity is the review's.
 
 .. list-table::
@@ -286,3 +286,21 @@ Review of the pump core
      - low
      - Corrected.
      - tests/test_clock_nesting.py, this document, README.md
+
+Mismatch at ss_cold
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - M1
+     - Under mismatch at ss_cold the block's clock ran from 7.8 to 15.4 MHz, the clock bench lost gate phases, and VOUT fell to 2.41 V.
+     - high
+     - A 1:16 reference with 2 um NMOS bias devices.
+     - rows vout_loaded_mc_ss_cold and gate_every_pulse_mc

@@ -52,25 +52,25 @@ The simulation draws 164.5 uW. The clock cells' own draw at tt is about 70 uW (o
 
 ## The block's extraction
 
-With the block laid out, `.venv/bin/python -m pumpgen.model.alpha --clock tt=16.718 ss_cold=11.453 ss_hot=12.375 ff_hot=18.097 --whole build/extracted/dickson_pump.spice` takes each node's wiring from the whole block's extraction (`signoff extract signoff/dickson_pump.toml stage1 stage2 output_stage cap_stage1 cap_stage2 cap_output dickson_pump`), in place of the sum over its cells. The device and NWell terms stay as above. The clock frequencies are those that the block's load bench measured on its extracted layout. At tt:
+With the block laid out, `.venv/bin/python -m pumpgen.model.alpha --clock tt=16.541 ss_cold=12.034 ss_hot=11.991 ff_hot=17.305 --whole build/extracted/dickson_pump.spice` takes each node's wiring from the whole block's extraction (`signoff extract signoff/dickson_pump.toml stage1 stage2 output_stage cap_stage1 cap_stage2 cap_output dickson_pump`), in place of the sum over its cells. The device and NWell terms stay as above. The clock frequencies are those that the block's load bench measured on its extracted layout. At tt:
 
 | net | wiring in the cells (fF) | wiring in the block (fF) | alpha from the cells | alpha from the block | coupling to other nets in the block (fF) |
 |---|---|---|---|---|---|
-| N1 | 31.2 | 28.0 | 0.0106 | 0.0102 | 87.5 |
-| N2 | 14.3 | 12.9 | 0.0064 | 0.0062 | 82.7 |
-| VOUT | 16.0 | 106.3 | 0.0062 | 0.0175 | 35.0 |
-| CK1 (alpha_b) | 48.2 | 90.0 | 0.0060 | 0.0112 | 145.4 |
-| CK2 (alpha_b) | 48.2 | 63.5 | 0.0060 | 0.0079 | 151.9 |
+| N1 | 31.2 | 27.9 | 0.0106 | 0.0102 | 87.5 |
+| N2 | 14.3 | 13.0 | 0.0064 | 0.0062 | 82.6 |
+| VOUT | 16.0 | 112.7 | 0.0062 | 0.0183 | 35.1 |
+| CK1 (alpha_b) | 48.2 | 91.9 | 0.0060 | 0.0115 | 146.4 |
+| CK2 (alpha_b) | 48.2 | 70.0 | 0.0060 | 0.0087 | 156.3 |
 
-The stage nodes show a few fF less to the substrate in the block, where the capacitor plates lie above them and take part of their field (the coupling column). VOUT gains 90 fF on its trunk and channel, which runs the width of the block. It sits on the output node, so it adds to Cout and costs no charge. The plates gain 15 to 42 fF on their trunks, which the clock driver charges every period.
+The stage nodes show a few fF less to the substrate in the block, where the capacitor plates lie above them and take part of their field (the coupling column). VOUT gains 97 fF on its trunk and channel, which runs the width of the block. It sits on the output node, so it adds to Cout and costs no charge. The plates gain 22 to 44 fF on their trunks, which the clock driver charges every period.
 
-The prediction with the block's alphas beside the extracted block's load bench, from `signoff run signoff/dickson_pump.toml` on 2026-12-24 (run A of runs/2026-12-24-block.md), with Vd = 30 mV as above:
+The prediction with the block's alphas beside the extracted block's load bench, from `signoff run signoff/dickson_pump.toml` on 2026-12-25 (run A of runs/2026-12-25-mismatch.md), with Vd = 30 mV as above:
 
 | corner | f (MHz) | C (pF) | alpha | load drop (V) | VOUT predicted (V) | VOUT simulated (V) | efficiency simulated (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 16.72 | 8.027 | 0.0082 | 0.296 | 3.195 | 3.131 | 49.3 |
-| ss_cold | 11.45 | 7.226 | 0.0089 | 0.479 | 2.652 | 2.546 | 54.2 |
-| ss_hot | 12.38 | 7.230 | 0.0086 | 0.443 | 2.688 | 2.559 | 53.5 |
-| ff_hot | 18.10 | 8.829 | 0.0068 | 0.249 | 3.603 | 3.543 | 44.5 |
+| tt | 16.54 | 8.027 | 0.0082 | 0.299 | 3.192 | 3.130 | 48.6 |
+| ss_cold | 12.03 | 7.226 | 0.0089 | 0.456 | 2.675 | 2.560 | 52.6 |
+| ss_hot | 11.99 | 7.230 | 0.0086 | 0.457 | 2.674 | 2.559 | 53.2 |
+| ff_hot | 17.30 | 8.829 | 0.0068 | 0.260 | 3.592 | 3.534 | 44.5 |
 
-The alphas from the block differ from the cells' by under 0.0005 on the stage nodes, which moves the prediction by 1 mV. The extracted block falls 60 to 130 mV short of the prediction, against 5 to 62 mV for run B of runs/2026-12-24-pump-core.md (schematic stages). The extra shortfall is largest at the slow corners. In the form's terms the switch drop grows to 50 to 73 mV. The extracted switch gates and lifted pull-up gates carry their wiring, the switches turn off late and shorten the next conducting window (row switch_turn_off, listed), and some charge goes back (row reverse_charge, 0.9 to 4.6 %). The model's efficiency (80 to 87 % at these alphas) leaves out the clock cells' own draw, the switches' gate charge and the plates' bottom-plate loss, so it is not compared.
+The alphas from the block differ from the cells' by under 0.0005 on the stage nodes, which moves the prediction by 1 mV. The extracted block falls 58 to 115 mV short of the prediction, against 5 to 62 mV for run B of runs/2026-12-24-pump-core.md (schematic stages). The extra shortfall is largest at the slow corners. In the form's terms the switch drop grows to 49 to 68 mV. The extracted switch gates and lifted pull-up gates carry their wiring, the switches turn off late and shorten the next conducting window (row switch_turn_off, listed), and some charge goes back (row reverse_charge, 1.0 to 4.5 %). The model's efficiency (81 to 87 % at these alphas) leaves out the clock cells' own draw, the switches' gate charge and the plates' bottom-plate loss, so it is not compared.
