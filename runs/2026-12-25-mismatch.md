@@ -7,8 +7,10 @@ Run on 2026-12-25 with signoff 1.6c and ngspice 45, one thread a run. Every layo
 | run | command | tree | wall time |
 |---|---|---|---|
 | A | `signoff run signoff/dickson_pump.toml` | 6caa731 | 12 min 35 s on 8 cores (user time 79 min 47 s) |
-| B | `bash .ci/run` on a clean clone, HOME empty, under `taskset -c 2-7` | 40fcbcd | see below |
-| C | the same under `taskset -c 0,1` | 40fcbcd | see below |
+| B | `bash .ci/run` on a clean clone, HOME empty, under `taskset -c 2-7` | 40fcbcd | 18 min 34 s on 6 cores, signoff 995 s, tests 114 s |
+| C | the same under `taskset -c 0,1` | 40fcbcd | 45 min 16 s on 2 cores, signoff 2593 s, tests 119 s |
+
+Runs B and C started together on disjoint cores and both ended CI PASS with SIGNOFF OPEN, every failing item listed. Run C holds CI to 2 cores and ends within its 60 minutes; against run C of runs/2026-12-24-block.md (41 min 8 s, signoff 2278 s) the ss_cold rows add about 5 minutes of signoff.
 
 Run A ended SIGNOFF FAIL for two reasons only: the pending list of 6caa731 still held vout_loaded_mc_ss_cold and gate_every_pulse_mc, and both rows now pass. 40fcbcd removes them and brings every other pending figure to run A. Its drc, lvs, pex and rebuilt pass for every cell and the block, and both faults are caught.
 
@@ -46,4 +48,4 @@ Under tests/faults/half_stage_cap.patch run A's vout_loaded gave 2.966 V at tt, 
 
 ## CI time
 
-Run A's benches, timed from each run folder's first and last file, took 2954 s for the 24 load runs (about 123 s each), 903 s for the 15 clock runs, 376 s for the 4 light runs and 234 s for the 4 start-up runs, with all 8 cores busy. Against the block's run of runs/2026-12-24-block.md, the two ss_cold rows add 10 load runs and 10 clock runs, about 30 core-minutes.
+Run A's benches, timed from each run folder's first and last file, took 2954 s for the 24 load runs (about 123 s each), 903 s for the 15 clock runs, 376 s for the 4 light runs and 234 s for the 4 start-up runs, with all 8 cores busy. Against the block's run of runs/2026-12-24-block.md, the two ss_cold rows add 10 load runs and 10 clock runs, about 30 core-minutes at run A's pace. Each run goes faster with only 2 cores busy, and run C's signoff took 315 s more than the block's run C of runs/2026-12-24-block.md.
